@@ -38,7 +38,7 @@ Rrst rst_source rst 200
 Vclk clk_source 0 pwl(0 0 11.3n 0 11.38n {vdd} 14n {vdd} 14.08n 0)
 Rclk clk_source clk 200
 
-Xsense outp outn vrefp vrefn vcm pol rst clk q vdd vss sense
+Xsense outp outn vrefp vrefn vcm pol rst clk vdd q vdd vss sense
 Cq q 0 10f
 
 .tran 20p 15n

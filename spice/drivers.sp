@@ -51,7 +51,7 @@ XMP y a vdd vdd sg13_lv_pmos w=2u l=0.13u
 
 .subckt drivers l_ph1 l_cal l_pol l_strobe l_en l_msel l_t1_n l_t2_n l_t3_n l_t4_n l_t5_n l_t6_n l_t7_n l_t8_n l_t9_n l_t10_n l_t11_n l_t12_n l_t13_n l_t14_n l_t15_n
 + hi lo s_res s_sen s_cf s_top s_flip s_short s_prep s_pren s_prep_b s_pren_b dacp dacn dacz dacp_b dacn_b cmp_clk
-+ sns_rst sns_clk sns_pol b_en b_msel b_t1 b_t2 b_t3 b_t4 b_t5 b_t6 b_t7 b_t8 b_t9 b_t10 b_t11 b_t12 b_t13 b_t14 b_t15 vdd vss
++ sns_rst sns_clk sns_pol sns_en b_en b_msel b_t1 b_t2 b_t3 b_t4 b_t5 b_t6 b_t7 b_t8 b_t9 b_t10 b_t11 b_t12 b_t13 b_t14 b_t15 vdd vss
 
 * INPUT INVERTERS
 * the logic inputs feed gates only, and every switch sits behind at least one gate
@@ -120,6 +120,8 @@ XL17 s_flip dpn dacz vdd vss drivers_and2
 XC1 s_top l_cal sns_rst vdd vss drivers_and2
 XC2 l_strobe sns_clk vdd vss drivers_buf
 XC3 l_pol sns_pol vdd vss drivers_buf
+* the sense draws current only through a tested period
+XC4 l_cal sns_en vdd vss drivers_buf
 
 * BIAS CONTROL
 * the tail bits arrive inverted, so one inverter each restores them

@@ -1,4 +1,4 @@
-.subckt sense outp outn vrefp vrefn vcm pol rst clk q vdd vss
+.subckt sense outp outn vrefp vrefn vcm pol rst clk en q vdd vss
 
 * CONTROL LOGIC
 XMpolbp pol_b pol vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
