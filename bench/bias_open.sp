@@ -18,7 +18,7 @@ RSP src_sp inp_sen 2k
 RSN src_sn inn_sen 2k
 
 * ibias is left open
-XDUT inp_res inn_res inp_sen inn_sen outp outn vrefp vrefn vcm ibias clk4x mode pd 0 0 0
+XDUT inp_res inn_res inp_sen inn_sen outp outn vrefp vrefn vcm ibias clk4x mode pd sync 0 0 0
 + d1 d0 code3 code2 code1 code0 done obs3 obs2 obs1 obs0 vdd 0 lazmdac
 XNEXT outp outn holdp holdn vcm nxs nxr vdd 0 nextstage
 

@@ -19,13 +19,13 @@ vsettled settled 0 {vdd}
 vlow low 0 0
 
 * INTO THE LOGIC
-ain [clk pd mode low low settled low low low]
-+ [d_clk d_pd d_mode d_hi d_lo d_settled d_sweep d_sel1 d_sel0] in_bridge
+ain [low clk pd mode low low settled low low low]
++ [d_sync d_clk d_pd d_mode d_hi d_lo d_settled d_sweep d_sel1 d_sel0] in_bridge
 .model in_bridge adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=20p fall_delay=20p)
 
 * LOGIC
 * The delay is the clock-to-output time of the registered outputs.
-alogic [d_clk d_pd d_mode d_hi d_lo d_settled d_sweep d_sel1 d_sel0]
+alogic [d_sync d_clk d_pd d_mode d_hi d_lo d_settled d_sweep d_sel1 d_sel0]
 + [d_ph1 d_cal d_pol d_strobe d_en d_msel
 +  d_t1 d_t2 d_t3 d_t4 d_t5 d_t6 d_t7 d_t8 d_t9 d_t10 d_t11 d_t12 d_t13 d_t14 d_t15
 +  d_d1 d_d0 d_code3 d_code2 d_code1 d_code0 d_done d_obs3 d_obs2 d_obs1 d_obs0] lazmdac_logic
@@ -63,12 +63,13 @@ meas tran low_tail find v(t1) at=$&late
 meas tran second_tail find v(t2) at=$&late
 meas tran top_tail find v(t15) at=$&late
 
-* All codes pass, so the search result is 0 and the stage converts with code 1
+* All codes pass, so the search result is 0 and the stage converts with code 1. The tail bits leave
+* the logic inverted, so code 1 shows t1 low and t2 to t15 high.
 let cal_clocks = (t_done - t_release) / (4 * tick)
 let code_value = 8 * (c3 gt half) + 4 * (c2 gt half) + 2 * (c1 gt half) + (c0 gt half)
 let result_value = 8 * (o3 gt half) + 4 * (o2 gt half) + 2 * (o1 gt half) + (o0 gt half)
-let therm_value = (low_tail gt half) + (second_tail gt half) + (top_tail gt half)
-let smoke_errors = (done_level lt half) + (en_level lt half) + (code_value ne 1) + (result_value ne 0) + (therm_value ne 1) + (cal_clocks gt 64)
+let therm_value = (low_tail lt half) + (second_tail gt half) + (top_tail gt half)
+let smoke_errors = (done_level lt half) + (en_level lt half) + (code_value ne 1) + (result_value ne 0) + (therm_value ne 3) + (cal_clocks gt 64)
 print cal_clocks
 print done_level
 print code_value

@@ -10,7 +10,7 @@ import dataclasses
 
 from pathlib import Path
 
-from .plan import EDGE, LOGIC_DELAY, SOURCE_OHMS, TICK, VCM
+from .plan import EDGE, LOGIC_DELAY, NEXT_CLOSE, NEXT_OPEN, SOURCE_HOLD, SOURCE_OHMS, SOURCE_SETTLE, TICK, VCM
 from .stimulus import HIGH, differential, pwl
 
 # process, cap and res corner, supply, temperature
@@ -25,8 +25,6 @@ CORNERS = {
 }
 SETTLE_PERIODS = 4
 TESTED_PERIODS = 4
-SOURCE_HOLD = 1.0e-9     # stage 2 keeps its residue this long past our tick 2 edge
-NEXT_OPEN = 0.15e-9      # the next stage fixes its charge this long after our period ends
 START = 2                # ticks before period 0
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -88,7 +86,7 @@ def deck(corner, mode, codes, wake, inputs):
     # stage-2 source: holds through our phi1 and past the opening of our input switches, vcm in our phi2
     drive = [(0.0, 0.0)]
     for number, period in enumerate(periods):
-        rise, fall = start(number) + LOGIC_DELAY, start(number) + 2 * tick + SOURCE_HOLD
+        rise, fall = start(number) + SOURCE_SETTLE, start(number) + 2 * tick + SOURCE_HOLD
         drive += [(rise, 0.0), (rise + EDGE, period.vin), (fall, period.vin), (fall + EDGE, 0.0)]
     active = ("src_rp", "src_rn") if mode == "10b" else ("src_sp", "src_sn")
     idle = ("src_sp", "src_sn") if mode == "10b" else ("src_rp", "src_rn")
@@ -99,7 +97,7 @@ def deck(corner, mode, codes, wake, inputs):
     sample, reset = [(0.0, 0)], [(0.0, 0)]
     for number in range(len(periods)):
         begin = start(number)
-        sample += [(begin + 2 * tick + 0.4e-9, 0), (begin + 2 * tick + 0.4e-9 + EDGE, "{vdd+0.6}"),
+        sample += [(begin + 2 * tick + NEXT_CLOSE, 0), (begin + 2 * tick + NEXT_CLOSE + EDGE, "{vdd+0.6}"),
                    (begin + 4 * tick + NEXT_OPEN - EDGE, "{vdd+0.6}"), (begin + 4 * tick + NEXT_OPEN, 0)]
         reset += [(begin + tick + 0.2e-9, 0), (begin + tick + 0.2e-9 + EDGE, "{vdd+0.6}"),
                   (begin + 2 * tick - 0.2e-9 - EDGE, "{vdd+0.6}"), (begin + 2 * tick - 0.2e-9, 0)]

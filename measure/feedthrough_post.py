@@ -10,14 +10,21 @@ from .stage_post import check_phases
 COLUMNS = ["holdp_a", "holdn_a", "holdp_b", "holdn_b", "ph1"]
 
 
-def main(folder, bench, vdd):
-    run = waves.read(Path(folder) / "feedthrough_waves.txt", COLUMNS)
-    segment = plan.segments(bench)[0]
+def code_figure(folder, name, segment, vdd):
+    run = waves.read(Path(folder) / f"feedthrough_{name}.txt", COLUMNS)
     check_phases(run, segment, vdd)
     reads = [segment.read(index) for index in segment.sample_periods()]
     with_sine = [run.at("holdp_a", when) - run.at("holdn_a", when) for when in reads]
     without = [run.at("holdp_b", when) - run.at("holdn_b", when) for when in reads]
-    print(f"feedthrough_dbfs = {feedthrough.peak_dbfs(with_sine, without):.4g}")
+    return feedthrough.peak_dbfs(with_sine, without)
+
+
+def main(folder, bench, vdd):
+    segment = plan.segments(bench)[0]
+    found = {name: code_figure(folder, name, segment, vdd) for name in ("top", "bottom")}
+    print(f"feedthrough_top_code_dbfs = {found['top']:.4g}")
+    print(f"feedthrough_bottom_code_dbfs = {found['bottom']:.4g}")
+    print(f"feedthrough_dbfs = {max(found.values()):.4g}")
 
 
 if __name__ == "__main__":

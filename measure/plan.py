@@ -13,12 +13,29 @@ SOURCE_OHMS = {"10b": 500, "8b": 2000}
 # (two-flop synchroniser, then the tick counter).
 PD_RELEASE_EDGE = 8
 FIRST_PERIOD_EDGE = 10
-# After the mode pin changes on a clock edge, the logic restarts its tick count two edges later.
+# The mode pin changes this long before the first edge at the new rate, which samples it, and the
+# logic restarts its tick count two edges after that one.
+MODE_LEAD = 2e-9
 MODE_RESTART_TICKS = 2
+# sync is sampled on the same edges as the pd release and the mode pin, so it moves no phase
+SYNC_EDGE = PD_RELEASE_EDGE
+
+# Stage 2 holds its residue through this stage's phi1 and a little past the opening of this stage's
+# input switches, then shorts its outputs to vcm for its own phi1, which is this stage's phi2.
+SOURCE_SETTLE = 0.5e-9      # stage 2's phi2 starts this long after our tick 0 edge
+SOURCE_HOLD = 1.0e-9        # past our tick 2 edge
+# The next stage opens its top plate a few gate delays after the edge that ends our tick 3.
+NEXT_OPEN = 0.15e-9
+NEXT_CLOSE = 0.4e-9         # its sampling switches close this long after our tick 2 edge
 
 WAKE_PERIODS = 66   # first sample after the 64 periods allowed for calibration
+# The logic's calibration: wake, then four binary steps and the margin code, each of 4 settling and
+# 4 tested periods
+WAKE_CLOCKS = 16
+TEST_CLOCKS = 8
+SEARCH_STEPS = 5
 SINE_HZ = 19e6
-FEEDTHROUGH_SAMPLES = 40
+FEEDTHROUGH_SAMPLES = 24
 FEEDTHROUGH_WAKE = 16               # bias and CMFB settle before the samples that count
 LOGIC_DELAY = 0.22e-9               # clock edge to a logic output at the drivers, as the logic link gives it
 SEARCH_PERIODS = 16 + 16 * 8 + 6   # wake, a sweep of every code, and a margin
@@ -29,9 +46,7 @@ def step_sequence():
     """(differential input, role) of each sample of the stage bench.
 
     role is 'offset' (the mid-scale sample), 'judged', 'function' (judged for function only) or 'over'."""
-    sequence = [(0.0, "offset"), (0.0, "judged")]
-    for _ in range(2):
-        sequence += [(0.99 * VREF, "judged"), (-0.99 * VREF, "judged")]
+    sequence = [(0.0, "offset"), (0.0, "judged"), (0.99 * VREF, "judged"), (-0.99 * VREF, "judged")]
     sequence += [(0.1 + 0.01, "judged"), (0.1 - 0.01, "judged"), (-0.1 + 0.01, "judged"), (-0.1 - 0.01, "judged")]
     ramp = 8
     sequence += [(-1.1 * VREF + 2.2 * VREF * index / (ramp - 1), "function") for index in range(ramp)]

@@ -66,12 +66,15 @@ def lowest(mask):
 
 
 def compare(search_result, search_done, pass_map):
-    """Codes between the search result and the sweep's lowest passing code; 0 when neither finds one."""
+    """Codes between the search result and the sweep's lowest passing code.
+
+    A sweep in which no code passes, or a search that never ends, leaves nothing to compare, so the
+    bench gives no figure rather than a zero."""
     found = lowest(pass_map)
     if found is None:
-        return 0 if not search_done else 16
+        raise BenchError("the sweep found no passing code, so the search has nothing to be compared with")
     if not search_done:
-        return 16
+        raise BenchError(f"the search never raised done, while the sweep's lowest passing code is {found}")
     return abs(search_result - found)
 
 

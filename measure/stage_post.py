@@ -49,6 +49,18 @@ def segment_figures(run, segment, since, vdd):
     found["power_w"] = power.average_power(run, "ivdd", vdd, segment.period_start(periods[0]), segment.period_start(periods[-1] + 1))
     found["code"] = sum(level(run, f"code{bit}", first_sample, vdd) << bit for bit in range(4))
     found["cm_low"], found["cm_high"] = min(cm), max(cm)
+    found["tested_cm_error"] = max(abs(value - plan.VCM) for value in tested_cm(run, segment))
+    return found
+
+
+def tested_cm(run, segment):
+    """Output common mode at mid-phi2 of every tested period that a whole search makes."""
+    found = []
+    for step in range(plan.SEARCH_STEPS):
+        first = plan.WAKE_CLOCKS + step * plan.TEST_CLOCKS + plan.TEST_CLOCKS // 2
+        for index in range(first, first + plan.TEST_CLOCKS // 2):
+            when = segment.period_start(index) + 3 * segment.tick
+            found.append((run.at("outp", when) + run.at("outn", when)) / 2)
     return found
 
 
@@ -76,6 +88,8 @@ def main(folder, vdd):
     print(f"offset_2m5_mv = {second['offset_mv']:.4g}")
     print(f"phi2_start_cm_low_v = {min(first['cm_low'], second['cm_low']):.4g}")
     print(f"phi2_start_cm_high_v = {max(first['cm_high'], second['cm_high']):.4g}")
+    print(f"tested_cm_error_40m_mv = {1e3 * first['tested_cm_error']:.4g}")
+    print(f"tested_cm_error_2m5_mv = {1e3 * second['tested_cm_error']:.4g}")
 
 
 if __name__ == "__main__":

@@ -2,7 +2,8 @@
 
 import sys
 
-from .plan import EDGE, LOGIC_DELAY, VCM, nibble_reads, pd_release, segments
+from .plan import (EDGE, LOGIC_DELAY, MODE_LEAD, NEXT_CLOSE, NEXT_OPEN, SOURCE_HOLD, SOURCE_SETTLE, VCM, nibble_reads,
+                   pd_release, segments)
 
 HIGH = "{vdd}"
 BOOSTED = "{vdd+0.6}"
@@ -21,27 +22,45 @@ def clock(parts):
 
 
 def inputs(segment):
-    """Differential input of each sample, applied from tick 2 of the period before it."""
+    """Differential input of each sample.
+
+    The stage-2 residue settles from the start of the sampling period and is reset to vcm shortly after
+    this stage's input switches open. The sensor holds each level through the whole period."""
     points = [(segment.start, 0.0)]
-    if not segment.sequence:
-        return points
     for index, (vin, _) in zip(segment.sample_periods(), segment.sequence):
-        change = segment.period_start(index - 1) + 2 * segment.tick
-        points += [(change, points[-1][1]), (change + EDGE, vin)]
-    last = segment.period_start(segment.sample_periods()[-1]) + 2 * segment.tick
-    return points + [(last, points[-1][1]), (last + EDGE, 0.0)]
+        rise = segment.period_start(index) + SOURCE_SETTLE
+        points += [(rise, points[-1][1]), (rise + EDGE, vin)]
+        if segment.mode == "10b":
+            fall = segment.period_start(index) + 2 * segment.tick + SOURCE_HOLD
+            points += [(fall, vin), (fall + EDGE, 0.0)]
+    if segment.sequence and segment.mode == "8b":
+        last = segment.period_start(segment.sample_periods()[-1] + 1) + SOURCE_SETTLE
+        points += [(last, points[-1][1]), (last + EDGE, 0.0)]
+    return points
 
 
 def enables(segment):
-    """Next-stage replica: sample during phi2, hold at its end, reset during tick 1."""
+    """Next-stage replica: sample during phi2, hold just after its end, reset during tick 1."""
     sample, reset = [], []
     for index in range(segment.wake + len(segment.sequence) + 2):
         begin = segment.period_start(index)
-        sample += [(begin + 2 * segment.tick + 0.3e-9, 0), (begin + 2 * segment.tick + 0.3e-9 + EDGE, BOOSTED),
-                   (begin + 4 * segment.tick - 0.2e-9 - EDGE, BOOSTED), (begin + 4 * segment.tick - 0.2e-9, 0)]
+        sample += [(begin + 2 * segment.tick + NEXT_CLOSE, 0), (begin + 2 * segment.tick + NEXT_CLOSE + EDGE, BOOSTED),
+                   (begin + 4 * segment.tick + NEXT_OPEN - EDGE, BOOSTED), (begin + 4 * segment.tick + NEXT_OPEN, 0)]
         reset += [(begin + segment.tick + 0.2e-9, 0), (begin + segment.tick + 0.2e-9 + EDGE, BOOSTED),
                   (begin + 2 * segment.tick - 0.2e-9 - EDGE, BOOSTED), (begin + 2 * segment.tick - 0.2e-9, 0)]
     return sample, reset
+
+
+def sync(parts, release, mode_rise):
+    """One-tick sync pulses sampled with the pd release and with the mode pin, so they move no phase."""
+    first = parts[0]
+    points = [(0.0, 0), (release + EDGE, 0), (release + 2 * EDGE, HIGH)]
+    fall = release + first.tick
+    points += [(fall, HIGH), (fall + EDGE, 0)]
+    if mode_rise:
+        tick = parts[-1].tick
+        points += [(mode_rise, 0), (mode_rise + EDGE, HIGH), (mode_rise + tick / 2, HIGH), (mode_rise + tick / 2 + EDGE, 0)]
+    return points
 
 
 def differential(points, sign):
@@ -69,14 +88,16 @@ def write(bench, stream):
     first = parts[0]
     release = pd_release(first.mode)
     monitor = [part for part in parts if part.mode == "8b"]
-    mode_rise = monitor[0].clock_from if monitor and monitor[0] is not first else 0.0
+    # mode and sync change between the last fast edge and the first slow one, so that edge samples both
+    mode_rise = monitor[0].clock_from - MODE_LEAD if monitor and monitor[0] is not first else 0.0
     mode = [(0.0, HIGH)] if monitor and monitor[0] is first else [(0.0, 0), (mode_rise, 0), (mode_rise + EDGE, HIGH)]
     residue_points = inputs(first) if first.mode == "10b" else [(0.0, 0.0)]
     sensor_points = [(0.0, 0.0)] + (inputs(monitor[0]) if monitor else [])
     if bench.startswith("feedthrough"):
         sources = [("VPH1", "l_ph1", phases(first))]
     else:
-        sources = [("VCLK", "clk4x", clock(parts)), ("VPD", "pd", [(0.0, HIGH), (release, HIGH), (release + EDGE, 0)]), ("VMODE", "mode", mode)]
+        sources = [("VCLK", "clk4x", clock(parts)), ("VPD", "pd", [(0.0, HIGH), (release, HIGH), (release + EDGE, 0)]),
+                   ("VMODE", "mode", mode), ("VSYNC", "sync", sync(parts, release, mode_rise))]
     sources += [("VRESP", "src_rp", differential(residue_points, 1)), ("VRESN", "src_rn", differential(residue_points, -1)),
                 ("VSENP", "src_sp", differential(sensor_points, 1)), ("VSENN", "src_sn", differential(sensor_points, -1))]
     sample, reset = [(0.0, 0)], [(0.0, 0)]

@@ -1,6 +1,6 @@
 // Controller with one input and one output vector for ngspice d_cosim.
 module lazmdac_cosim (
-  input  logic [8:0]  in,
+  input  logic [9:0]  in,
   output logic [31:0] out
 );
 
@@ -23,6 +23,7 @@ module lazmdac_cosim (
     .clk4x   (in[8]),
     .pd      (in[7]),
     .mode    (in[6]),
+    .sync    (in[9]),
     .cmp_hi  (in[5]),
     .cmp_lo  (in[4]),
     .settled (in[3]),

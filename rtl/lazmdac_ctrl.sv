@@ -3,6 +3,7 @@ module lazmdac_ctrl (
   input  logic        clk4x,
   input  logic        pd,
   input  logic        mode,
+  input  logic        sync,
   input  logic        cmp_hi,
   input  logic        cmp_lo,
   input  logic        settled,
@@ -47,6 +48,28 @@ module lazmdac_ctrl (
     end
   end
 
+  // PHASE SYNC
+  // sync takes the same two registers as the pd release, so a sync sampled on the first edge after pd
+  // falls starts tick 0 where the free-running count would, and moves no phase.
+  logic sync_meta;
+  logic sync_seen;
+  logic sync_last;
+  logic sync_rise;
+
+  always_ff @(posedge clk4x or posedge pd) begin
+    if (pd) begin
+      sync_meta <= 1'b0;
+      sync_seen <= 1'b0;
+      sync_last <= 1'b0;
+    end else begin
+      sync_meta <= sync;
+      sync_seen <= sync_meta;
+      sync_last <= sync_seen;
+    end
+  end
+
+  assign sync_rise = sync_seen & ~sync_last;
+
   // The mode synchroniser is released by pd directly, so msel is valid at the
   // first sequencer edge and a start in the monitor mode costs no restart.
   always_ff @(posedge clk4x or posedge pd) begin
@@ -77,13 +100,15 @@ module lazmdac_ctrl (
   logic        done_next;
 
   logic       period_end;
+  logic       phase_moves;
   logic       tested;
   logic       test_pass;
   logic [3:0] next_low;
   logic [3:0] next_high;
   logic [3:0] midpoint;
 
-  assign period_end = (phase == 2'd3);
+  assign period_end  = (phase == 2'd3);
+  assign phase_moves = sync_rise && (phase != 2'd3);
   assign tested     = (state == TEST) && period[2];
 
   // settled has been latched for a whole tick when it is sampled, so it feeds
@@ -111,8 +136,9 @@ module lazmdac_ctrl (
     code_next          = code;
     done_next          = done;
 
-    if (state == IDLE || msel != mode_used) begin
-      // Start after release or on a mode change
+    // A halted stage holds ph1 and converts nothing, so sync leaves it halted
+    if (state == IDLE || msel != mode_used || (phase_moves && state != HALT)) begin
+      // Start after release, on a mode change, or on a sync that moves the phase
       state_next         = WAKE;
       phase_next         = 2'd0;
       period_next        = 4'd0;

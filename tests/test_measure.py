@@ -154,7 +154,10 @@ def test_search_compare_known_answers():
 
 
 def test_search_compare_when_nothing_passes():
-    from measure.search_bench import compare
-    assert compare(0, False, 0) == 0
-    assert compare(15, True, 0) == 16
-    assert compare(0, False, 1 << 15) == 16
+    from measure.search_bench import BenchError, compare
+    with pytest.raises(BenchError):
+        compare(0, False, 0)
+    with pytest.raises(BenchError):
+        compare(15, True, 0)
+    with pytest.raises(BenchError):
+        compare(0, False, 1 << 15)

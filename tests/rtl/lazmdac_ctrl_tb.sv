@@ -11,6 +11,7 @@ module lazmdac_ctrl_tb;
   logic        clk4x   = 1'b0;
   logic        pd      = 1'b1;
   logic        mode    = 1'b0;
+  logic        sync    = 1'b0;
   logic        cmp_hi  = 1'b0;
   logic        cmp_lo  = 1'b0;
   logic        settled = 1'b0;
@@ -34,8 +35,20 @@ module lazmdac_ctrl_tb;
   logic [31:0] packed_out;
 
   lazmdac_cosim wrapper (
-    .in  ({clk4x, pd, mode, cmp_hi, cmp_lo, settled, sweep, nibble}),
+    .in  ({sync, clk4x, pd, mode, cmp_hi, cmp_lo, settled, sweep, nibble}),
     .out (packed_out)
+  );
+
+  // NEIGHBOURING STAGE
+  // A second controller on the same clock and pd, whose sync comes two ticks after this one's
+  logic        sync_next_stage = 1'b0;
+  logic        ph1_next_stage;
+  logic        done_next_stage;
+
+  lazmdac_ctrl next_stage (
+    .clk4x (clk4x), .pd (pd), .mode (mode), .sync (sync_next_stage), .cmp_hi (1'b0), .cmp_lo (1'b0),
+    .settled (1'b1), .sweep (1'b0), .ph1 (ph1_next_stage), .cal (), .pol (), .strobe (), .en (), .msel (),
+    .therm (), .d (), .code (), .done (done_next_stage), .obs ()
   );
 
   // CLOCK
@@ -353,6 +366,50 @@ module lazmdac_ctrl_tb;
     start_edge    = 32'h3fff_ffff;
     release_edge  = edge_count;
     pending_start = edge_count + 3;
+    // sync on the first edge after the release moves no phase
+    sync = 1'b1;
+    @(posedge clk4x);
+    #1.0;
+    sync = 1'b0;
+  endtask
+
+  // A one-period sync pulse sampled on the next edge; tick 0 is loaded two edges after it. Returns
+  // whether the phase moved, in which case the calibration restarts from that edge.
+  task automatic send_sync(output bit moved);
+    int sampled, load;
+    @(posedge clk4x);
+    #1.0;
+    sync = 1'b1;
+    sampled = edge_count + 1;
+    load    = sampled + 2;
+    moved   = ((load - start_edge) % 4) != 0;
+    if (moved) begin
+      start_time    = $realtime;
+      pending_start = load;
+      done_seen     = 1'b0;
+      cal_clocks    = 0.0;
+    end
+    @(posedge clk4x);
+    #1.0;
+    sync = 1'b0;
+  endtask
+
+  // A sync that lands on the given tick of period 20, the first tested period of the first code
+  task automatic sync_in_test(input string name, input int landing);
+    bit moved;
+    after_edges(1);
+    power_down;
+    after_edges(3);
+    set_maps(threshold(6), threshold(6), threshold(6), threshold(6));
+    mode = 1'b0;
+    tick = 6.25;
+    release_power_down(1'b0);
+    wait (edge_count == start_edge + 4 * 20 + landing - 4);
+    #1.0;
+    send_sync(moved);
+    if (moved != (landing != 0))
+      report($sformatf("a sync landing on tick %0d did not act as expected", landing));
+    finish_case(name, 1'b1, 6, 7);
   endtask
 
   // The two sync edges still run the old sequence; the new plan is built
@@ -489,6 +546,60 @@ module lazmdac_ctrl_tb;
     set_maps(threshold(10), threshold(10), threshold(10), threshold(10));
     release_power_down(1'b0);
     finish_case("pd in search", 1'b1, 10, 11);
+
+    // Sync landing on each tick of a tested period
+    for (int k = 0; k < 4; k++)
+      sync_in_test($sformatf("sync on tick %0d of a test", k), k);
+
+    // Sync after done: on tick 0 nothing changes, two ticks off the calibration restarts
+    search_case("before sync after done", threshold(4), threshold(4), threshold(4), threshold(4), 1'b1, 4, 5);
+    begin : after_done
+      bit moved;
+      wait ((edge_count - start_edge) % 4 == 0);
+      send_sync(moved);
+      if (moved)
+        report("a sync landing on tick 0 after done moved the phase");
+      after_edges(8);
+      if (done !== 1'b1)
+        report("done fell after a sync that moved no phase");
+      wait ((edge_count - start_edge) % 4 == 2);
+      send_sync(moved);
+      if (!moved)
+        report("a sync two ticks off after done did not move the phase");
+      after_edges(4);
+      if (done !== 1'b0)
+        report("done stayed high after a sync that moved the phase");
+    end
+    finish_case("sync after done", 1'b1, 4, 5);
+
+    // Neighbouring stages: syncs two ticks apart put them in opposite phases
+    begin : neighbours
+      bit moved;
+      int overlap;
+      after_edges(1);
+      power_down;
+      after_edges(3);
+      set_maps(threshold(5), threshold(5), threshold(5), threshold(5));
+      release_power_down(1'b0);
+      after_edges(1);
+      sync_next_stage = 1'b1;
+      @(posedge clk4x);
+      #1.0;
+      sync_next_stage = 1'b0;
+      after_edges(4);
+      overlap = 0;
+      repeat (4 * 50) begin
+        @(posedge clk4x);
+        #0.5;
+        if (ph1 === ph1_next_stage)
+          overlap++;
+      end
+      if (overlap != 0)
+        report($sformatf("the two stages were in the same phase on %0d ticks", overlap));
+    end
+    finish_case("neighbours two ticks apart", 1'b1, 5, 6);
+    if (done_next_stage !== 1'b1)
+      $display("  note: the neighbouring controller did not calibrate");
 
     // Start in the monitor mode
     after_edges(1);

@@ -6,6 +6,7 @@ module lazmdac_reset_tb;
   logic        clk4x   = 1'b0;
   logic        pd      = 1'b0;
   logic        mode    = 1'b0;
+  logic        sync    = 1'b0;
   logic        cmp_hi  = 1'b0;
   logic        cmp_lo  = 1'b0;
   logic        settled = 1'b0;
@@ -27,7 +28,7 @@ module lazmdac_reset_tb;
   lazmdac_ctrl dut (.*);
 
   lazmdac_cosim wrapper (
-    .in  ({clk4x, pd, mode, cmp_hi, cmp_lo, settled, sweep, nibble}),
+    .in  ({sync, clk4x, pd, mode, cmp_hi, cmp_lo, settled, sweep, nibble}),
     .out (packed_out)
   );
 
