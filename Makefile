@@ -55,7 +55,7 @@ $(SPICEINIT):
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $@
 	echo "set num_threads=1" >> $@
 
-.PHONY: switch-ron comparator-decision sense-threshold sense-offset ota-gain bias-code
+.PHONY: switch-ron comparator-decision sense-threshold sense-offset ota-gain ota-gain-cm bias-code
 
 define block_bench
 	sed 's|\.\./spice/|$(CURDIR)/spice/|g' bench/$(1).sp > $(REVIEW_DIR)/$(1).sp
@@ -84,6 +84,22 @@ endef
 ota-gain: $(SPICEINIT)
 	$(call corner_bench,ota_gain,ss,wcs,1.08,0)
 	$(call corner_bench,ota_gain,ss,wcs,1.08,85)
+
+# A0 at both code ends with the output common mode at either edge of its 25 mV budget around vcm,
+# which the stage bench holds in phi2 (tested_cm_error_*_mv), at every corner
+OTA_CORNERS := tt,typ,1.2,27 ss,wcs,1.08,85 ss,wcs,1.08,0 ff,bcs,1.32,0
+
+ota-gain-cm: $(SPICEINIT)
+	@for corner in $(OTA_CORNERS); do set -- $$(echo $$corner | tr , ' '); \
+	  for code in 0 1; do for vocm in 0.575 0.625; do \
+	    name=ota_gain_$$1_$$4_code$$code\_$$vocm; \
+	    sed -e 's|\.\./spice/|$(CURDIR)/spice/|g' -e "s/mos_tt/mos_$$1/" -e "s/cap_typ/cap_$$2/" \
+	      -e "s/^\.param vdd=1.2/.param vdd=$$3\n.temp $$4/" -e "s/^\.param code_top=1 vocm=0.6/.param code_top=$$code vocm=$$vocm/" \
+	      bench/ota_gain.sp > $(REVIEW_DIR)/$$name.sp; \
+	    (cd $(REVIEW_DIR) && PDK=ihp-sg13g2 ngspice -b $$name.sp > $$name.log 2>&1) || exit 1; \
+	    grep -q -E '^(Error|ERROR)' $(REVIEW_DIR)/$$name.log && exit 1; \
+	    echo "$$1 $$4 C code $$((code * 15)) vocm $$vocm: $$(grep -E '^(a0_|vds_margin_)[a-z_]* *= ' $(REVIEW_DIR)/$$name.log | tr '\n' ' ')"; \
+	  done; done; done
 
 bias-code: $(SPICEINIT)
 	$(call block_bench,bias_code)

@@ -1,31 +1,32 @@
-OTA DC gain and headroom at differential outputs of +0.4 V and -0.4 V, tail code 15
+OTA DC gain and headroom at differential outputs of +0.4 V and -0.4 V, at a tail code and output common mode
 .param vdd=1.2
+.param code_top=1 vocm=0.6
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .include ../spice/ota.sp
 .include ../spice/bias.sp
 .option method=gear reltol=1e-4
 
-* SUPPLY AND BIAS AT CODE 15
+* SUPPLY AND BIAS AT CODE 15 (code_top = 1) OR CODE 0 (code_top = 0)
 Vdd vdd 0 {vdd}
 Ibias 0 ibias 10u
 Ben en 0 v=v(vdd)
 Vmsel msel 0 0
-Bt1 t1 0 v=v(vdd)
-Bt2 t2 0 v=v(vdd)
-Bt3 t3 0 v=v(vdd)
-Bt4 t4 0 v=v(vdd)
-Bt5 t5 0 v=v(vdd)
-Bt6 t6 0 v=v(vdd)
-Bt7 t7 0 v=v(vdd)
-Bt8 t8 0 v=v(vdd)
-Bt9 t9 0 v=v(vdd)
-Bt10 t10 0 v=v(vdd)
-Bt11 t11 0 v=v(vdd)
-Bt12 t12 0 v=v(vdd)
-Bt13 t13 0 v=v(vdd)
-Bt14 t14 0 v=v(vdd)
-Bt15 t15 0 v=v(vdd)
+Bt1 t1 0 v=v(vdd)*{code_top}
+Bt2 t2 0 v=v(vdd)*{code_top}
+Bt3 t3 0 v=v(vdd)*{code_top}
+Bt4 t4 0 v=v(vdd)*{code_top}
+Bt5 t5 0 v=v(vdd)*{code_top}
+Bt6 t6 0 v=v(vdd)*{code_top}
+Bt7 t7 0 v=v(vdd)*{code_top}
+Bt8 t8 0 v=v(vdd)*{code_top}
+Bt9 t9 0 v=v(vdd)*{code_top}
+Bt10 t10 0 v=v(vdd)*{code_top}
+Bt11 t11 0 v=v(vdd)*{code_top}
+Bt12 t12 0 v=v(vdd)*{code_top}
+Bt13 t13 0 v=v(vdd)*{code_top}
+Bt14 t14 0 v=v(vdd)*{code_top}
+Bt15 t15 0 v=v(vdd)*{code_top}
 XBIAS ibias en msel t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 vbn vbnc vbpc vbpl vcmi vdd 0 bias
 
 * INPUT DRIVE
@@ -42,7 +43,7 @@ XOTA inp inn outp outn vbn vbnc vbpc vcmfb vdd 0 ota
 * COMMON MODE
 * Stands in for the SC CMFB at its settled point, where its capacitors hold
 * vcmfb at vbpl plus the output common-mode error.
-Bcm cm0 0 v=v(vbpl)+(v(outp)+v(outn))/2-0.6
+Bcm cm0 0 v=v(vbpl)+(v(outp)+v(outn))/2-{vocm}
 Rcm cm0 vcmfb 1k
 
 * SAVED OPERATING POINTS
@@ -90,8 +91,8 @@ set num_threads=1
 * A plain op finds the balanced point (it may fall back to a transient op), and
 * each sweep then walks out from it past the output level.
 op
-let cm_offset = 1000*((v(outp)+v(outn))/2-0.6)
-echo "cm_offset_mv = $&cm_offset"
+let cm_out = (v(outp)+v(outn))/2
+echo "cm_out_v = $&cm_out"
 foreach side 1 -1
   if $side = 1
     dc vsweep 0 8m 10u

@@ -17,6 +17,7 @@ and after power-up and after every mode change it searches for the lowest amplif
 | clk4x | in | CMOS | four times the sample rate (160 MHz or 10 MHz) |
 | mode | in | CMOS | 0 for the 10-bit mode, 1 for the monitor mode |
 | pd | in | CMOS | 1 powers the stage down and resets the logic |
+| sync | in | CMOS | a rising edge loads tick 0; tie low to run free from the pd release |
 | outp, outn | out | 0.6 V ± 0.2 V | residue into the next stage's sampling capacitors |
 | d1, d0 | out | CMOS | sub-ADC code, 00, 01, 10 for D = -1, 0, +1 |
 | code3 to code0 | out | CMOS | calibrated tail code |
@@ -30,12 +31,29 @@ Full scale (FS) is 0.8 V differential peak to peak. The residue is `2 Vin - D Vr
 ## Timing
 
 A sample period is four ticks of clk4x. Ticks 0 and 1 are phi1, in which the selected pair is sampled on Cs and
-Cf and the outputs are reset to vcm. The top-plate switch opens first (phi1e), and the sub-ADC comparators decide
-just after it. Ticks 2 and 3 are phi2, in which Cf flips onto the output and the residue settles. The next stage
-should sample during phi2 and hold at the clk4x edge that ends tick 3.
+Cf and the outputs are reset to vcm. The top-plate switch opens first (phi1e, at the clk4x edge that starts
+tick 2), and the sub-ADC comparators decide just after it, while the input switches still hold the bottom
+plates. Ticks 2 and 3 are phi2, in which Cf flips onto the output and the residue settles.
 
-The logic's period starts on the third clk4x edge after pd falls, and on the second edge after mode changes.
-done rises 56.5 to 56.75 sample periods after either event when a code passes (controller bench).
+| Event | Clock edge |
+|---|---|
+| first tick 0 after pd falls | third rising clk4x edge after pd falls |
+| tick 0 loaded by sync | second rising edge after the edge that samples a rising sync |
+| tick 0 after a mode change | second rising edge after the edge that samples the new mode |
+| d changes | the rising edge that starts tick 3, with the decision of the phi1 just ended, held until the next tick 3 |
+| input must be valid | from the start of tick 0 until about 0.5 ns after the edge that starts tick 2 |
+| next stage holds the residue | a few gate delays after the edge that ends tick 3 |
+
+A stage's input is valid only during the previous stage's phi2, so neighbouring stages must run in opposite
+phases. The converter drives the syncs of neighbouring stages two ticks apart. sync is taken through the same
+two registers as the pd release, so a sync sampled on the first edge after pd falls moves no phase, and the
+benches assert it there. sync is ignored while pd is high. A sync that lands on tick 0 changes nothing. A sync
+that moves the phase drops done and restarts the calibration, whose 64 clocks then count from it, so a tested
+cycle is never cut short and no conversion runs in a shortened phi2. A stage that found no passing code stays
+stopped whatever sync does.
+
+done rises 56.5 to 56.75 sample periods after pd falls, after a mode change or after a sync that moves the phase,
+when a code passes (controller bench).
 
 ## Calibration
 
