@@ -28,14 +28,14 @@ SOURCE_HOLD = 1.0e-9        # past our tick 2 edge
 NEXT_OPEN = 0.15e-9
 NEXT_CLOSE = 0.4e-9         # its sampling switches close this long after our tick 2 edge
 
-WAKE_PERIODS = 66   # first sample after the 64 periods allowed for calibration
+WAKE_PERIODS = 58   # first sample, one period after done rises in a calibration that passes
 # The logic's calibration: wake, then four binary steps and the margin code, each of 4 settling and
 # 4 tested periods
 WAKE_CLOCKS = 16
 TEST_CLOCKS = 8
 SEARCH_STEPS = 5
 SINE_HZ = 19e6
-FEEDTHROUGH_SAMPLES = 24
+FEEDTHROUGH_SAMPLES = 16
 FEEDTHROUGH_WAKE = 16               # bias and CMFB settle before the samples that count
 LOGIC_DELAY = 0.22e-9               # clock edge to a logic output at the drivers, as the logic link gives it
 SEARCH_PERIODS = 16 + 16 * 8 + 6   # wake, a sweep of every code, and a margin

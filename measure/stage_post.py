@@ -28,9 +28,9 @@ def segment_figures(run, segment, since, vdd):
     first_sample = segment.period_start(segment.sample_periods()[0])
     found["calibrated"] = bool(rises) and rises[0] <= first_sample
     if not found["calibrated"]:
-        # done never rose in time: the figure is the bound that the run shows
+        # done never rose before the samples, so the mode has no calibration time
         found["errors"] += 1
-        found["cal_clocks"] = (first_sample - since) / segment.period
+        found["cal_clocks"] = None
     else:
         found["cal_clocks"] = (rises[0] - since) / segment.period
         found["errors"] += int(found["cal_clocks"] > CAL_LIMIT) + len(rises) - 1
@@ -80,7 +80,9 @@ def main(folder, vdd):
         print(f"power_2m5_uw = {second['power_w'] * 1e6:.5g}")
     print(f"calibrated_40m = {int(first['calibrated'])}")
     print(f"calibrated_2m5 = {int(second['calibrated'])}")
-    print(f"cal_clocks = {max(first['cal_clocks'], second['cal_clocks']):.4g}")
+    # A mode that never calibrated gives no calibration time, so the row fails rather than reading a bound
+    if first["calibrated"] and second["calibrated"]:
+        print(f"cal_clocks = {max(first['cal_clocks'], second['cal_clocks']):.4g}")
     print(f"function_errors = {first['errors'] + second['errors']}")
     print(f"code_40m = {first['code']}")
     print(f"code_2m5 = {second['code']}")
