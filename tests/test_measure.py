@@ -161,3 +161,68 @@ def test_search_compare_when_nothing_passes():
         compare(15, True, 0)
     with pytest.raises(BenchError):
         compare(0, False, 1 << 15)
+
+
+# STAGE FIGURES
+
+def stage_run(done_period=57.0, sign=1, second_done=None, vdd=1.2):
+    """A synthetic 10-bit segment: an ideal stage whose done rises in the given period."""
+    from measure import stage_post
+    segment = plan.segments("stage")[0]
+    samples = dict(zip(segment.sample_periods(), plan.step_sequence()))
+
+    def decision(vin):
+        return 1 if vin > 0.1 else -1 if vin < -0.1 else 0
+
+    def levels(moment):
+        index = int((moment - segment.start) // segment.period)
+        tick = int((moment - segment.start - index * segment.period) // segment.tick)
+        rises = [segment.period_start(done_period)] + ([segment.period_start(second_done)] if second_done else [])
+        done = vdd if moment >= rises[0] and not (second_done and rises[0] + segment.period <= moment < rises[1]) else 0.0
+        vin = samples.get(index - 1 if tick < 2 else index, (0.0, ""))[0]
+        held = samples.get(index - 1, (0.0, ""))[0]
+        d = decision(held) * sign
+        residue = 2 * held - decision(held) * plan.VREF
+        bits = {1: (vdd, 0.0), 0: (0.0, vdd), -1: (0.0, 0.0)}[d]
+        ph1 = vdd if tick < 2 else 0.0
+        return {"holdp": 0.6 + residue / 2, "holdn": 0.6 - residue / 2, "d1": bits[0], "d0": bits[1], "done": done,
+                "ph1": ph1, "ivdd": -1e-4, "code3": vdd, "code2": 0.0, "code1": 0.0, "code0": 0.0,
+                "outp": 0.6 + vin, "outn": 0.6 - vin}
+
+    time = [segment.start + step * segment.tick / 8 for step in range(int(segment.end / (segment.tick / 8)) - 80)]
+    time = [0.0] + [moment for moment in time if moment > 0]
+    rows = [levels(moment) for moment in time]
+    return waves.Waves(time, {name: [row[name] for row in rows] for name in stage_post.COLUMNS}), segment
+
+
+def test_stage_figures_of_an_ideal_stage():
+    from measure import stage_post
+    run, segment = stage_run()
+    found = stage_post.segment_figures(run, segment, plan.pd_release(), 1.2)
+    assert found["calibrated"] and found["errors"] == 0
+    assert found["residue_pct"] == pytest.approx(0, abs=1e-6)
+    assert found["cal_clocks"] == pytest.approx(57 + (segment.start - plan.pd_release()) / segment.period, abs=0.02)
+    assert found["code"] == 8
+    assert found["power_w"] == pytest.approx(1.2e-4)
+
+
+def test_stage_figures_catch_a_swapped_decision():
+    from measure import stage_post
+    run, segment = stage_run(sign=-1)
+    found = stage_post.segment_figures(run, segment, plan.pd_release(), 1.2)
+    assert found["errors"] > 0
+    assert found["residue_pct"] == pytest.approx(100, rel=1e-3)
+
+
+def test_stage_figures_when_done_never_rises():
+    from measure import stage_post
+    run, segment = stage_run(done_period=10_000)
+    found = stage_post.segment_figures(run, segment, plan.pd_release(), 1.2)
+    assert not found["calibrated"] and found["cal_clocks"] is None and found["errors"] >= 1
+
+
+def test_stage_figures_count_a_second_rise_of_done():
+    from measure import stage_post
+    run, segment = stage_run(done_period=40, second_done=50)
+    found = stage_post.segment_figures(run, segment, plan.pd_release(), 1.2)
+    assert found["errors"] == 1
