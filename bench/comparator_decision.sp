@@ -16,9 +16,9 @@ Rrefp refp_source refp 20
 Rrefn refn_source refn 20
 
 * INPUTS
-* The first strobe decides a large input of the opposite sign (vpre), so the
-* second strobe, on the test input, has to flip the output latch. The second
-* strobe lasts 4 ns so that inputs near the threshold resolve before reset.
+* The first strobe decides a large input of the opposite sign (vpre), so any
+* memory of it in the latch would show in the second strobe, on the test input.
+* The second strobe lasts 4 ns so that inputs near the threshold resolve before reset.
 Vinp inp_source 0 pwl(0 {vcm+vpre/2} 2.2n {vcm+vpre/2} 2.3n {vcm+vtest/2})
 Vinn inn_source 0 pwl(0 {vcm-vpre/2} 2.2n {vcm-vpre/2} 2.3n {vcm-vtest/2})
 Rinp inp_source inp 1k
@@ -29,11 +29,12 @@ Cinn inn 0 200f
 * CLOCK AND LOAD
 Vclk clk_source 0 pwl(0 0 1n 0 1.05n {vdd} 2n {vdd} 2.05n 0 5.5n 0 5.55n {vdd} 9.5n {vdd} 9.55n 0)
 Rclk clk_source clk 100
-Xcmp inp inn refp refn clk q vdd vss comparator
+Xcmp inp inn refp refn clk q qn vdd vss comparator
 Cq q 0 10f
+Cqn qn 0 10f
 
 .tran 2p 10.5n
-.save v(q) v(clk) v(inp) v(inn) v(vdd) i(Vdd)
+.save v(q) v(qn) v(clk) v(inp) v(inn) v(vdd) i(Vdd)
 
 .control
 set num_threads=1
@@ -52,7 +53,7 @@ while k < 14
   alterparam vtest = $&mid
   reset
   run
-  meas tran qend find v(q) at=10.4n
+  meas tran qend find v(q) at=9.45n
   if qend > $half
     let hi = mid
   else
@@ -76,6 +77,12 @@ meas tran tclk when v(clk)=$half rise=2
 meas tran tq when v(q)=$half rise=1 from=5.4n
 let delay = tq - tclk
 set decision_rise = "$&delay"
+meas tran cleared_q max v(q) from=2.5n to=5.5n
+meas tran cleared_qn max v(qn) from=2.5n to=5.5n
+let cleared = max(cleared_q, cleared_qn)
+set cleared = "$&cleared"
+meas tran wrong_up max v(qn) from=5.5n to=9.5n
+set wrong_up = "$&wrong_up"
 let vdiff = v(inp) - v(inn) - $vtest_up
 meas tran kick_max max vdiff from=5.5n to=9.5n
 meas tran kick_min min vdiff from=5.5n to=9.5n
@@ -92,9 +99,16 @@ alterparam vtest = $vtest_down
 reset
 run
 meas tran tclk when v(clk)=$half rise=2
-meas tran tq when v(q)=$half fall=1 from=5.4n
+meas tran tq when v(qn)=$half rise=1 from=5.4n
 let delay = tq - tclk
 set decision_fall = "$&delay"
+meas tran cleared_q max v(q) from=2.5n to=5.5n
+meas tran cleared_qn max v(qn) from=2.5n to=5.5n
+let cleared = max($cleared, max(cleared_q, cleared_qn))
+set cleared = "$&cleared"
+meas tran wrong_down max v(q) from=5.5n to=9.5n
+let wrong = max($wrong_up, wrong_down)
+set wrong = "$&wrong"
 
 * REPORT
 let threshold_mv = 1000 * $threshold
@@ -103,11 +117,15 @@ let decision_fall_ns = 1e9 * $decision_fall
 let decision_ns = max(decision_rise_ns, decision_fall_ns)
 let kickback_mv = 1000 * $kick
 let decision_charge_fc = -1e15 * $charge
+let cleared_mv = 1000 * $cleared
+let wrong_output_mv = 1000 * $wrong
 print threshold_mv
 print decision_rise_ns
 print decision_fall_ns
 print decision_ns
 print kickback_mv
 print decision_charge_fc
+print cleared_mv
+print wrong_output_mv
 .endc
 .end

@@ -50,7 +50,7 @@ XMP y a vdd vdd sg13_lv_pmos w=2u l=0.13u
 .ends drivers_buf_inv
 
 .subckt drivers l_ph1 l_cal l_pol l_strobe l_en l_msel l_t1_n l_t2_n l_t3_n l_t4_n l_t5_n l_t6_n l_t7_n l_t8_n l_t9_n l_t10_n l_t11_n l_t12_n l_t13_n l_t14_n l_t15_n
-+ hi lo s_res s_sen s_cf s_top s_flip s_short s_prep s_pren s_prep_b s_pren_b dacp dacn dacz dacp_b dacn_b cmp_clk
++ hi hi_n lo lo_n s_res s_sen s_cf s_top s_flip s_short s_prep s_pren s_prep_b s_pren_b dacp dacn dacz dacp_b dacn_b cmp_clk
 + sns_rst sns_clk sns_pol sns_en b_en b_msel b_t1 b_t2 b_t3 b_t4 b_t5 b_t6 b_t7 b_t8 b_t9 b_t10 b_t11 b_t12 b_t13 b_t14 b_t15 vdd vss
 
 * INPUT INVERTERS
@@ -93,26 +93,29 @@ XS4 s_cf l_cal l_pol s_prep vdd vss drivers_and3
 XS5 s_cf l_cal polb s_pren vdd vss drivers_and3
 
 * SUB-DAC SELECT
-* D comes from the comparator latches unless a tested cycle forces it; hi wins if both are set
-XL1 hi hib vdd vss drivers_inv
-XL2 lo hib calb lon vdd vss drivers_nand3
-XL3 hi calb hin vdd vss drivers_nand2
-XL4 l_cal l_pol fpn vdd vss drivers_nand2
-XL5 l_cal polb fnn vdd vss drivers_nand2
-XL6 hin fpn dp vdd vss drivers_nand2
-XL7 lon fnn dn vdd vss drivers_nand2
-XL8 s_flip dp p2p vdd vss drivers_nand2
-XL9 s_flip dn p2n vdd vss drivers_nand2
-XL10 s_cf l_cal l_pol p1p vdd vss drivers_nand3
-XL11 s_cf l_cal polb p1n vdd vss drivers_nand3
-XL12 p2p p1p dacp vdd vss drivers_nand2
-XL13 p2n p1n dacn vdd vss drivers_nand2
-XL14 dacp dacp_b vdd vss drivers_buf_inv
+* Each comparator drives q and qn, both low until it has decided. A conversion turns on a sub-DAC switch
+* only once both comparators have decided, and from the same two decisions that the logic latches as d,
+* so both high gives D = 0 as in the logic. A tested cycle forces D without waiting.
+XL1 hi lo_n calb hin vdd vss drivers_nand3
+XL2 lo hi_n calb lon vdd vss drivers_nand3
+XL3 hi_n lo_n zero_low vdd vss drivers_nand2
+XL4 hi lo zero_both vdd vss drivers_nand2
+XL5 zero_low zero_both zero vdd vss drivers_nand2
+XL6 l_cal l_pol fpn vdd vss drivers_nand2
+XL7 l_cal polb fnn vdd vss drivers_nand2
+XL8 hin fpn dp vdd vss drivers_nand2
+XL9 lon fnn dn vdd vss drivers_nand2
+XL10 s_flip dp p2p vdd vss drivers_nand2
+XL11 s_flip dn p2n vdd vss drivers_nand2
+XL12 s_cf l_cal l_pol p1p vdd vss drivers_nand3
+XL13 s_cf l_cal polb p1n vdd vss drivers_nand3
+XL14 p2p p1p dacp vdd vss drivers_nand2
+XL15 p2n p1n dacn vdd vss drivers_nand2
+XL16 dacp dacp_b vdd vss drivers_buf_inv
+XL17 dacn dacn_b vdd vss drivers_buf_inv
 XL18 p1p s_prep_b vdd vss drivers_buf
 XL19 p1n s_pren_b vdd vss drivers_buf
-XL15 dacn dacn_b vdd vss drivers_buf_inv
-XL16 dp dn dpn vdd vss drivers_nor2
-XL17 s_flip dpn dacz vdd vss drivers_and2
+XL20 s_flip zero calb dacz vdd vss drivers_and3
 
 * SENSE CONTROL
 * The sense autozero must open before phi2 moves the residue, so its reset ends with phi1e, while the
