@@ -55,7 +55,7 @@ $(SPICEINIT):
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $@
 	echo "set num_threads=1" >> $@
 
-.PHONY: switch-ron comparator-decision sense-threshold sense-offset ota-gain bias-code
+.PHONY: switch-ron comparator-decision sense-threshold sense-offset ota-gain bias-code subdac-wait
 
 define block_bench
 	sed 's|\.\./spice/|$(CURDIR)/spice/|g' bench/$(1).sp > $(REVIEW_DIR)/$(1).sp
@@ -95,6 +95,26 @@ sense-offset: $(SPICEINIT)
 	  (cd $(REVIEW_DIR) && PDK=ihp-sg13g2 ngspice -b sense_offset_$$seed.sp > sense_offset_$$seed.log 2>&1) || exit 1; \
 	  grep -E '^[a-z_0-9]+ *= *[-0-9.e+]+' $(REVIEW_DIR)/sense_offset_$$seed.log | sed "s/^/seed $$seed: /"; \
 	done
+
+# The sub-DAC wait at tt and ss_cold. Each corner takes its threshold from the comparator bench at that
+# corner, and the lo comparator's threshold is its negative.
+define subdac_wait
+	sed -e 's|\.\./spice/|$(CURDIR)/spice/|g' -e 's/mos_tt/mos_$(2)/' -e 's/cap_typ/cap_$(3)/' \
+	  -e 's/^\.param vdd=1.2/.param vdd=$(4)/' -e 's/^\.temp 27/.temp $(5)/' bench/comparator_decision.sp > $(REVIEW_DIR)/comparator_decision_$(1).sp
+	cd $(REVIEW_DIR) && PDK=ihp-sg13g2 ngspice -b comparator_decision_$(1).sp > comparator_decision_$(1).log 2>&1
+	grep -E '^(threshold_mv|decision_ns) *=' $(REVIEW_DIR)/comparator_decision_$(1).log | sed 's/^/$(1) comparator: /'
+	threshold=$$(sed -n 's/^threshold_mv *= *//p' $(REVIEW_DIR)/comparator_decision_$(1).log); test -n "$$threshold" && \
+	sed -e 's|\.\./spice/|$(CURDIR)/spice/|g' -e 's|\.\./bench/|$(CURDIR)/bench/|g' -e 's/mos_tt/mos_$(2)/' -e 's/cap_typ/cap_$(3)/' \
+	  -e 's/^\.param vdd=1.2/.param vdd=$(4)/' -e 's/^\.temp 27/.temp $(5)/' -e "s|^\.param threshold=.*|.param threshold={$$threshold/1000}|" \
+	  bench/subdac_wait.sp > $(REVIEW_DIR)/subdac_wait_$(1).sp
+	cd $(REVIEW_DIR) && PDK=ihp-sg13g2 ngspice -b subdac_wait_$(1).sp > subdac_wait_$(1).log 2>&1; status=$$?; \
+	  grep -E '^[a-z_0-9]+ *= *[-0-9.e+]+' subdac_wait_$(1).log | sed 's/^/$(1): /'; \
+	  test $$status -eq 0 && ! grep -q -E '^(Error|ERROR)' subdac_wait_$(1).log
+endef
+
+subdac-wait: $(SPICEINIT)
+	$(call subdac_wait,tt,tt,typ,1.2,27)
+	$(call subdac_wait,ss_cold,ss,wcs,1.08,0)
 
 # LOGIC FIGURES FOR SIGN-OFF
 # The reset test must reach its closing line, or the figure is not printed and the bench fails.
