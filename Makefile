@@ -108,7 +108,8 @@ define subdac_wait
 	  -e 's/^\.param vdd=1.2/.param vdd=$(4)/' -e 's/^\.temp 27/.temp $(5)/' -e "s|^\.param threshold=.*|.param threshold={$$threshold/1000}|" \
 	  bench/subdac_wait.sp > $(REVIEW_DIR)/subdac_wait_$(1).sp
 	cd $(REVIEW_DIR) && PDK=ihp-sg13g2 ngspice -b subdac_wait_$(1).sp > subdac_wait_$(1).log 2>&1; status=$$?; \
-	  grep -E '^[a-z_0-9]+ *= *[-0-9.e+]+' subdac_wait_$(1).log | sed 's/^/$(1): /'; \
+	  grep -E '^([a-z_0-9]+_(input_mv|switches|decision|wait_ns|error_mv)|offset_mv|failures|residue_error_max_pct) *= *[-0-9.e+]+' \
+	    subdac_wait_$(1).log | sed 's/^/$(1): /'; \
 	  test $$status -eq 0 && ! grep -q -E '^(Error|ERROR)' subdac_wait_$(1).log
 endef
 

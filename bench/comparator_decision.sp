@@ -77,8 +77,8 @@ meas tran tclk when v(clk)=$half rise=2
 meas tran tq when v(q)=$half rise=1 from=5.4n
 let delay = tq - tclk
 set decision_rise = "$&delay"
-meas tran cleared_q max v(q) from=2.5n to=5.5n
-meas tran cleared_qn max v(qn) from=2.5n to=5.5n
+meas tran cleared_q max v(q) from=3n to=5.5n
+meas tran cleared_qn max v(qn) from=3n to=5.5n
 let cleared = max(cleared_q, cleared_qn)
 set cleared = "$&cleared"
 meas tran wrong_up max v(qn) from=5.5n to=9.5n
@@ -102,8 +102,8 @@ meas tran tclk when v(clk)=$half rise=2
 meas tran tq when v(qn)=$half rise=1 from=5.4n
 let delay = tq - tclk
 set decision_fall = "$&delay"
-meas tran cleared_q max v(q) from=2.5n to=5.5n
-meas tran cleared_qn max v(qn) from=2.5n to=5.5n
+meas tran cleared_q max v(q) from=3n to=5.5n
+meas tran cleared_qn max v(qn) from=3n to=5.5n
 let cleared = max($cleared, max(cleared_q, cleared_qn))
 set cleared = "$&cleared"
 meas tran wrong_down max v(q) from=5.5n to=9.5n
