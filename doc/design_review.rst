@@ -71,3 +71,108 @@ case, and the result of that run is recorded in the datasheet.
      - The datasheet compares the core with and without the dummies. Input lines are kept off the summing
        nodes in the layout. No planted fault relies on the dummies.
      - feedthrough_10b and feedthrough_8b. The comparison with and without the dummies is not built yet.
+
+Second review of the changed plan
+---------------------------------
+
+The first landing showed three faults that changed the plan: the benches changed the input at the sampling
+instant and no pin fixed the phase, the sub-DAC took the previous decision before the comparators had decided,
+and the single-ended sense path turned common-mode movement into threshold error. The changed plan was
+reviewed by reading, with the cases below. A second review of the original plan added two cases of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 36 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Nothing fixed the sampling phase between this stage and its neighbours. A stage that left pd two ticks
+       off its neighbour sampled the neighbour's reset to vcm on every cycle, and every row still passed
+       because the benches place their sources and next-stage replicas by hand.
+     - Serious
+     - A sync input loads tick 0 through the same two registers as the pd release, and the datasheet states
+       the tick at which d changes. Every bench asserts sync once with the pd release and times its source and
+       next-stage replica from it.
+     - the controller bench (sync on each tick of a tested period, after done, and two controllers with syncs
+       two ticks apart), function_tt and function
+   * - One sync edge put neighbouring stages in the same phase, so a next stage of this design sampled 0 V
+       every period.
+     - Serious
+     - The converter drives the syncs of neighbouring stages two ticks apart.
+     - the controller bench's case with two controllers, which counts the ticks on which both are in phi1
+   * - Nothing said what sync does during pd, calibration or after done. A sync on tick 2 of a tested cycle
+       skipped its strobe, and a phase move after done left one period with a one-tick phi2.
+     - Serious
+     - sync is ignored while pd is high, a sync on tick 0 changes nothing, and a sync that moves the phase drops
+       done and restarts the calibration, whose 64 clocks count from it.
+     - the controller bench's cases with sync on each tick of a tested period and after done
+   * - An autozeroed sense could measure from the preset against a static shift, so the threshold tripped
+       45 % into the step and code 3 passed at tt.
+     - Serious
+     - The shift is a reference step on the threshold capacitors at the end of the autozero, so the comparison
+       is of the change since the preset (0.76 V of the 0.8 V step).
+     - ``make sense-threshold``, and the sweep, in which code 0 must fail at every corner in the 10-bit mode
+   * - The preamplifier's lag moved the threshold further than its common-mode budget (56 mV read for 40 mV
+       left at a 0.4 ns time constant).
+     - Serious
+     - The preamplifier's time constant is at most 0.13 ns at ss_hot, and it draws current only through a
+       tested period.
+     - ``make sense-threshold`` with a ramp of the residue's slope through the threshold at the strobe
+   * - Ordinary OTA offset could leave no passing code at ss_hot, since a code must pass in both polarities
+       and 9 mV at the input costs 20 mV of the 40 mV window.
+     - Serious
+     - Not built yet. The plan needs a 3 sigma OTA offset limit and code 15 sized to pass at ss_hot with that
+       offset plus one margin code.
+     - an ss_hot stage run with the offset forced in each polarity, not built yet (listed in signoff/pending)
+   * - A deadline on the sub-DAC's wait would break d when the latch resolves after it.
+     - Minor
+     - No deadline. The latches alone select the sub-DAC and d.
+     - ``make subdac-wait`` at tt and ss_cold
+   * - The residue read instant must be where a real next stage fixes its charge.
+     - Minor
+     - The benches' next-stage replica opens its switches 0.15 ns after the clk4x edge that ends tick 3.
+     - the stage bench's residue rows
+
+Review of the first landing
+---------------------------
+
+The first landing's CI run converted in neither mode. Its netlists, benches, figures and waveforms were read,
+and the repairs below come from that reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 36 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The sampling instant was not tied to the bench. The input changed at the clk4x edge where phi1e falls
+       and the comparators strobe, while the input switches stayed closed about 0.2 ns longer, so the bottom
+       plates moved towards the next input during the decision.
+     - Serious
+     - The sync input above. The stage bench's source behaves as stage 2's output does: it settles from the
+       start of tick 0, holds until 1 ns after the edge that starts tick 2 and is reset to vcm in phi2.
+     - function_tt and function
+   * - The search row passed on nothing: search_error_codes was 0 when neither the search nor the sweep found
+       a passing code.
+     - Serious
+     - The search bench gives no figure when the sweep finds no passing code or the search never ends.
+     - test_search_compare_when_nothing_passes, and the search row
+   * - The feedthrough copies shared their references, so copy A's disturbance on them also reached copy B and
+       cancelled in the difference. Both copies ran at code 15 only.
+     - Serious
+     - Each copy has its own 20 ohm reference network, and each run converts at the top code and then at
+       code 0, the figure being the worse of the two.
+     - feedthrough_10b and feedthrough_8b
+   * - A0 was shown at a common mode that the stage does not have.
+     - Serious
+     - A0 is shown at both code ends with the output common mode at either edge of its 25 mV budget.
+     - ``make ota-gain-cm`` at every corner
+   * - The calibration time read as a figure where done never rose (the bound of the run), so a shorter record
+       would have passed the row.
+     - Serious
+     - The stage bench gives no calibration time for a mode that did not calibrate.
+     - test_stage_figures_when_done_never_rises
