@@ -34,6 +34,13 @@ XMP2 y b vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMP3 y c vdd vdd sg13_lv_pmos w=1u l=0.13u
 .ends drivers_nand3
 
+.subckt drivers_nand2_drive a b y vdd vss
+XMN1 y a mid vss sg13_lv_nmos w=2u l=0.13u  $ phi1 drives about 40 fF of enables
+XMN2 mid b vss vss sg13_lv_nmos w=2u l=0.13u
+XMP1 y a vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMP2 y b vdd vdd sg13_lv_pmos w=2u l=0.13u
+.ends drivers_nand2_drive
+
 .subckt drivers_and2 a b y vdd vss
 X1 a b yn vdd vss drivers_nand2
 X2 yn y vdd vss drivers_buf_inv
@@ -61,14 +68,21 @@ XIPOL l_pol polb vdd vss drivers_inv
 XIMS l_msel mselb vdd vss drivers_inv
 
 * NON-OVERLAP
-* phi1e falls with the clock, phi1 six gates later, phi2 rises after phi1 has fallen
+* phi1e falls with the clock, phi1 once both comparators have decided, phi2 after phi1 has fallen
 XN1 ab p2d p1x vdd vss drivers_nor2
 XD10 p1x p1a vdd vss drivers_inv
 XD11 p1a p1b vdd vss drivers_inv
 XD12 p1b p1c vdd vss drivers_inv
 XD16 p1c p1f vdd vss drivers_inv
 XD17 p1f p1g vdd vss drivers_inv
-XD13 p1g s_cf vdd vss drivers_buf_inv
+* The input switches stay closed until both comparators have decided, so the bottom plates stay on the
+* input while the comparators regenerate. Opened at the strobe, they dropped the plates' common mode by
+* 0.33 V and the comparators read 59 mV of a 110 mV input. phi2 follows, so a late decision only delays
+* the start of settling.
+XD13 p1g decided s_cf vdd vss drivers_nand2_drive
+XW1 hi hi_n hi_open vdd vss drivers_nor2
+XW2 lo lo_n lo_open vdd vss drivers_nor2
+XW3 hi_open lo_open decided vdd vss drivers_nor2
 XD14 s_cf p1e vdd vss drivers_inv
 XD15 p1e p1d vdd vss drivers_inv
 XE1 l_ph1 p1x phi1e vdd vss drivers_and2
