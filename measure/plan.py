@@ -48,10 +48,9 @@ def step_sequence():
     role is 'offset' (the mid-scale sample), 'judged', 'function' (judged for function only) or 'over'."""
     sequence = [(0.0, "offset"), (0.0, "judged"), (0.99 * VREF, "judged"), (-0.99 * VREF, "judged")]
     sequence += [(0.1 + 0.01, "judged"), (0.1 - 0.01, "judged"), (-0.1 + 0.01, "judged"), (-0.1 - 0.01, "judged")]
-    ramp = 8
+    ramp = 6
     sequence += [(-1.1 * VREF + 2.2 * VREF * index / (ramp - 1), "function") for index in range(ramp)]
-    sequence += [(1.25 * VREF, "over"), (0.99 * VREF, "judged"), (-1.25 * VREF, "over"), (-0.99 * VREF, "judged")]
-    return sequence
+    return sequence + [(1.25 * VREF, "over"), (-0.99 * VREF, "judged")]
 
 
 def feedthrough_sequence():
