@@ -38,8 +38,7 @@ SINE_HZ = 19e6
 FEEDTHROUGH_SAMPLES = 16
 FEEDTHROUGH_WAKE = 16               # bias and CMFB settle before the samples that count
 LOGIC_DELAY = 0.22e-9               # clock edge to a logic output at the drivers, as the logic link gives it
-SEARCH_PERIODS = 16 + 16 * 8 + 6   # wake, a sweep of every code, and a margin
-SEARCH_RUN_PERIODS = 62             # the product search is over by period 57
+SEARCH_RUN_PERIODS = 60             # the product search is over by period 57
 
 
 def step_sequence():
@@ -94,9 +93,14 @@ class Segment:
         return self.period_start(self.wake + len(self.sequence) + 2)
 
 
-def nibble_reads(segment):
-    """(select, instant) for reading the observe bus a nibble at a time over the last four periods."""
-    return [(nibble, segment.period_start(segment.wake - 4 + nibble) + 2 * segment.tick) for nibble in range(4)]
+def sweep_end(last_code):
+    """Period in which a sweep that has tested codes 0 to last_code starts reading its pass map."""
+    return WAKE_CLOCKS + TEST_CLOCKS * (last_code + 1) + 1
+
+
+def nibble_reads(segment, first_period):
+    """(select, instant) for reading the observe bus a nibble at a time over four periods."""
+    return [(nibble, segment.period_start(first_period + nibble) + 2 * segment.tick) for nibble in range(4)]
 
 
 def first_start(mode):
@@ -112,7 +116,7 @@ def segments(bench):
         first = Segment("10b", first_start("10b"), step_sequence())
         return [first, Segment("8b", first.end + MODE_RESTART_TICKS * TICK["8b"], step_sequence(), clock_from=first.end)]
     if bench == "search":
-        return [Segment("10b", first_start("10b"), [], wake=SEARCH_PERIODS)]
+        return [Segment("10b", first_start("10b"), [], wake=sweep_end(15) + 4)]
     if bench == "bias_open":
         return [Segment("10b", first_start("10b"), [])]
     if bench in ("feedthrough_10b", "feedthrough_8b"):

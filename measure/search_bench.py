@@ -8,7 +8,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import plan, waves
+from . import plan, stimulus, waves
 
 ROOT = Path(__file__).resolve().parent.parent
 COLUMNS = ["done", "obs3", "obs2", "obs1", "obs0"]
@@ -19,7 +19,7 @@ class BenchError(Exception):
     pass
 
 
-def deck_text(header, netlist, sweep):
+def deck_text(header, netlist, sweep, last_code=15):
     lines = (ROOT / "bench/search.sp").read_text().split("\n")
     body = []
     for line in lines[1:]:
@@ -28,9 +28,15 @@ def deck_text(header, netlist, sweep):
             line = f".include {(ROOT / 'bench' / include[1]).resolve()}"
         body.append(line)
     sweep_level = "{vdd}" if sweep else "0"
-    extra = [] if sweep else [f".param tstop={stop_of_search():.6e}"]
+    segment = plan.segments("search")[0]
+    if sweep:
+        reads = plan.sweep_end(last_code)
+        stop, selects = segment.period_start(reads + 5), stimulus.selects(segment, reads)
+    else:
+        # the search result is the low nibble, read with both selects low
+        stop, selects = stop_of_search(), "VSEL1 sel1 0 0\nVSEL0 sel0 0 0\n"
     return "\n".join([f"* search bench, sweep = {int(sweep)}", f".include {header}", f".include {netlist}", *body,
-                      f".param sweep_level={sweep_level}", *extra]) + "\n"
+                      f".param sweep_level={sweep_level}", f".param tstop={stop:.6e}", selects]) + "\n"
 
 
 def stop_of_search():
@@ -39,12 +45,12 @@ def stop_of_search():
     return segment.period_start(plan.SEARCH_RUN_PERIODS)
 
 
-def simulate(folder, header, netlist, sweep):
-    name = "sweep" if sweep else "search"
+def simulate(folder, header, netlist, sweep, last_code=15):
+    name = f"sweep_{last_code}" if sweep else "search"
     place = Path(folder) / name
     place.mkdir(exist_ok=True)
     deck = place / f"{name}.sp"
-    text = deck_text(header, netlist, sweep).replace(".end\n", "")
+    text = deck_text(header, netlist, sweep, last_code).replace(".end\n", "")
     deck.write_text(text + ".end\n")
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=place, capture_output=True, text=True, timeout=1800)
     (place / f"{name}.log").write_text(done.stdout + done.stderr)
@@ -83,13 +89,23 @@ def main():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     segment = plan.segments("search")[0]
     searched = simulate(folder, header, netlist, sweep=False)
-    swept = simulate(folder, header, netlist, sweep=True)
     early = stop_of_search() - segment.tick
     result, done = word(searched, [(0, early)], vdd), searched.at("done", early) > vdd / 2
-    pass_map = word(swept, plan.nibble_reads(segment), vdd)
+
+    # The sweep tests codes in rising order, so it can stop after the search result's margin code. Only
+    # when no code up to there passes does it run to code 15.
+    last = min(result + 1, 15)
+    swept = simulate(folder, header, netlist, sweep=True, last_code=last)
+    pass_map = word(swept, plan.nibble_reads(segment, plan.sweep_end(last)), vdd)
+    if lowest(pass_map) is None and last < 15:
+        last = 15
+        swept = simulate(folder, header, netlist, sweep=True, last_code=last)
+        pass_map = word(swept, plan.nibble_reads(segment, plan.sweep_end(last)), vdd)
     print(f"search_result = {result}")
     print(f"search_done = {int(done)}")
+    print(f"sweep_last_code = {last}")
     print(f"sweep_map = {pass_map}")
+    print(f"sweep_code0_passes = {pass_map & 1}")
     print(f"sweep_lowest = {lowest(pass_map) if lowest(pass_map) is not None else -1}")
     print(f"search_error_codes = {compare(result, done, pass_map)}")
 
