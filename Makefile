@@ -55,7 +55,7 @@ $(SPICEINIT):
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $@
 	echo "set num_threads=1" >> $@
 
-.PHONY: switch-ron comparator-decision sense-threshold sense-offset ota-gain ota-gain-cm bias-code subdac-wait
+.PHONY: switch-ron comparator-decision sense-threshold sense-offset ota-gain ota-gain-cm bias-code subdac-wait booster-pm
 
 define block_bench
 	sed 's|\.\./spice/|$(CURDIR)/spice/|g' bench/$(1).sp > $(REVIEW_DIR)/$(1).sp
@@ -132,6 +132,19 @@ endef
 subdac-wait: $(SPICEINIT)
 	$(call subdac_wait,tt,tt,typ,1.2,27)
 	$(call subdac_wait,ss_cold,ss,wcs,1.08,0)
+
+# The four booster loops through the command bench that sign-off runs, with a header and netlist of our own
+BOOSTER_CORNERS := tt,tt,typ,1.2,27 ss_hot,ss,wcs,1.08,85 ss_cold,ss,wcs,1.08,0 ff_cold,ff,bcs,1.32,0
+
+booster-pm: $(SPICEINIT)
+	@for corner in $(BOOSTER_CORNERS); do set -- $$(echo $$corner | tr , ' '); \
+	  dir=$(CURDIR)/$(REVIEW_DIR)/booster_$$1; mkdir -p $$dir; cp $(SPICEINIT) $$dir/; \
+	  printf '.lib cornerMOSlv.lib mos_%s\n.lib cornerCAP.lib cap_%s\n.param vdd=%s\n.temp %s\n' $$2 $$3 $$4 $$5 > $$dir/header.sp; \
+	  printf '.include $(CURDIR)/spice/core.sp\n.include $(CURDIR)/spice/bias.sp\n' > $$dir/netlist.sp; \
+	  SIGNOFF_DIR=$$dir SIGNOFF_HEADER=$$dir/header.sp SIGNOFF_NETLIST=$$dir/netlist.sp SIGNOFF_VDD=$$4 SIGNOFF_CORNER=$$1 \
+	    PDK=ihp-sg13g2 $(PYTHON) -m measure.booster_bench > $$dir/figures.txt || { cat $$dir/figures.txt; exit 1; }; \
+	  sed "s/^/$$1: /" $$dir/figures.txt; \
+	done
 
 # LOGIC FIGURES FOR SIGN-OFF
 # The reset test must reach its closing line, or the figure is not printed and the bench fails.
