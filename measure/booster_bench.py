@@ -59,7 +59,7 @@ def included_files(path, seen=None):
         raise BenchError(f"cannot read {path}: {error}") from None
     found = [(path, text)]
     for line in text.split("\n"):
-        include = re.match(r"\s*\.include\s+['\"]?([^'\"\s]+)", line, re.I)
+        include = re.match(r"\s*\.inc(?:lude)?\s+['\"]?([^'\"\s]+)", line, re.I)
         if include:
             found += included_files(path.parent / include[1], seen)
     return found
