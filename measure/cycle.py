@@ -90,7 +90,7 @@ def deck(corner, mode, codes, wake, inputs):
     for number, period in enumerate(periods):
         rise, fall = start(number) + LOGIC_DELAY, start(number) + 2 * tick + SOURCE_HOLD
         drive += [(rise, 0.0), (rise + EDGE, period.vin), (fall, period.vin), (fall + EDGE, 0.0)]
-    active, quiet = ("src_rp", "src_rn") if mode == "10b" else ("src_sp", "src_sn")
+    active = ("src_rp", "src_rn") if mode == "10b" else ("src_sp", "src_sn")
     idle = ("src_sp", "src_sn") if mode == "10b" else ("src_rp", "src_rn")
     sources += [("VINP", active[0], differential(drive, 1)), ("VINN", active[1], differential(drive, -1))]
     lines += [f"VQP {idle[0]} 0 {VCM}", f"VQN {idle[1]} 0 {VCM}"]
