@@ -5,17 +5,28 @@ XIP en_b en vdd vdd sg13_lv_pmos w=1u l=0.13u
 XIN en_b en vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * INPUT MIRROR
-* Stacked-diode cascode units of 2 um fingers. The 10-bit mode mirrors 8 units to 1,
+* Stacked-diode cascode units of 2 um fingers. The 10-bit mode mirrors 8 units to 4,
 * the monitor mode switches 120 more units in, so every current drops by 16.
 XMI1 ibias ibias in_mid vss sg13_lv_nmos w=16u l=1u ng=8
 XMI2 in_mid in_mid vss vss sg13_lv_nmos w=16u l=2u ng=8
 XMSW ibias msel mon_top vss sg13_lv_nmos w=8u l=0.13u ng=4
-XME1 mon_top ibias mon_mid vss sg13_lv_nmos w=240u l=1u ng=120
-XME2 mon_mid in_mid vss vss sg13_lv_nmos w=240u l=2u ng=120
-XMO1 ref_out ibias ref_mid vss sg13_lv_nmos w=2u l=1u  $ 1.25 uA from 10 uA
-XMO2 ref_mid in_mid vss vss sg13_lv_nmos w=2u l=2u
-XMOE pref en ref_out vss sg13_lv_nmos w=1u l=0.13u
-XMPR pref pref vdd vdd sg13_lv_pmos w=25.2u l=1u ng=4  $ sets code 0 to 16.0 uA at tt
+XME1 mon_top mon_gate mon_mid vss sg13_lv_nmos w=240u l=1u ng=120
+XME2 mon_mid mon_gate_mid vss vss sg13_lv_nmos w=240u l=2u ng=120
+
+* The monitor units' gates are switched off the mirror in the 10-bit mode. Their 720 um2 of gate
+* would otherwise take 10 uA about 300 ns to charge at every wake.
+XMSI msel_b msel vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMSN msel_b msel vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMG1 ibias msel mon_gate vss sg13_lv_nmos w=1u l=0.13u
+XMG2 in_mid msel mon_gate_mid vss sg13_lv_nmos w=1u l=0.13u
+XMG3 mon_gate msel_b vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMG4 mon_gate_mid msel_b vss vss sg13_lv_nmos w=0.3u l=0.13u
+
+* Four units feed pref, so that its 2.5 pF of DAC gates settles within a few periods at wake.
+XMO1 ref_out ibias ref_mid vss sg13_lv_nmos w=8u l=1u ng=4  $ 5 uA from 10 uA
+XMO2 ref_mid in_mid vss vss sg13_lv_nmos w=8u l=2u ng=4
+XMOE pref en ref_out vss sg13_lv_nmos w=2u l=0.13u
+XMPR pref pref vdd vdd sg13_lv_pmos w=100.8u l=1u ng=16  $ sets code 0 to 16.0 uA at tt
 XMPU pref en vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * TAIL DAC
