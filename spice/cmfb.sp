@@ -1,13 +1,9 @@
 .subckt cmfb outp outn vcmfb vcm vbpl ph1 ph2 vdd vss
 
 * SENSE CAPACITORS
-* On the outputs in both phases, so the common-mode loop never opens.
-XCSP outp vcmfb cap_cmim w=4.42u l=4.42u  $ 30 fF
-XCSN outn vcmfb cap_cmim w=4.42u l=4.42u
-
-* REFRESH CAPACITORS
-XCRP topp botp cap_cmim w=2.2u l=2.2u  $ 7.5 fF, a quarter of the sense cap
-XCRN topn botn cap_cmim w=2.2u l=2.2u
+* The top plates stay on the outputs. The bottom plates sit at vbpl in phi1 and join vcmfb in phi2.
+XCSP outp botp cap_cmim w=5u l=5u  $ 37.5 fF
+XCSN outn botn cap_cmim w=5u l=5u
 
 * PHASE INVERTERS
 XI1P ph1_b ph1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
@@ -15,28 +11,24 @@ XI1N ph1_b ph1 vss vss sg13_lv_nmos w=0.3u l=0.13u
 XI2P ph2_b ph2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 XI2N ph2_b ph2 vss vss sg13_lv_nmos w=0.3u l=0.13u
 
-* PHI1 CHARGE TO VCM AND VBPL
-XG1 vcm gate1 ph1 vdd vss bootstrap
-XM1P vcm gate1 topp vss sg13_lv_nmos w=0.15u l=0.13u  $ minimum width, least charge injected into 7.5 fF
-XM1N vcm gate1 topn vss sg13_lv_nmos w=0.15u l=0.13u
-* The bottom plates sit near vbpl and vcmfb, 0.6 V to 1 V, and switch with plain
-* PMOS devices. A bootstrap draws its bottom-plate charge from its in terminal
-* every cycle, about 35 fC, which the capacitive vcmfb node cannot supply.
-XM2P vbpl ph1_b botp vdd sg13_lv_pmos w=0.3u l=0.13u  $ still settles 7.5 fF within the phase at ss 0 C
-XM2N vbpl ph1_b botn vdd sg13_lv_pmos w=0.3u l=0.13u
+* PHI1 RESET TO VBPL
+* Every node here sits between 0.6 V and 1.1 V, where neither half of a gate conducts well at
+* ss 1.08 V, so the switches are transmission gates. No bootstrap may draw charge from vcmfb or vbpl.
+XR1N vbpl ph1 botp vss sg13_lv_nmos w=0.3u l=0.13u
+XR1P vbpl ph1_b botp vdd sg13_lv_pmos w=0.6u l=0.13u
+XR2N vbpl ph1 botn vss sg13_lv_nmos w=0.3u l=0.13u
+XR2P vbpl ph1_b botn vdd sg13_lv_pmos w=0.6u l=0.13u
+XR3N vbpl ph1 vcmfb vss sg13_lv_nmos w=0.3u l=0.13u
+XR3P vbpl ph1_b vcmfb vdd sg13_lv_pmos w=0.6u l=0.13u
 
-* PHI2 SWAP ONTO THE OUTPUTS
-* Boosted from vcm, as the flip switches are, so that no bootstrap draws its charge from the outputs.
-XG3 vcm gate3 ph2 vdd vss bootstrap
-XM3P outp gate3 topp vss sg13_lv_nmos w=0.15u l=0.13u
-XM3N outn gate3 topn vss sg13_lv_nmos w=0.15u l=0.13u
-XM4P vcmfb ph2_b botp vdd sg13_lv_pmos w=0.3u l=0.13u
-XM4N vcmfb ph2_b botn vdd sg13_lv_pmos w=0.3u l=0.13u
+* PHI2 SENSE
+XS1N vcmfb ph2 botp vss sg13_lv_nmos w=0.3u l=0.13u
+XS1P vcmfb ph2_b botp vdd sg13_lv_pmos w=0.6u l=0.13u
+XS2N vcmfb ph2 botn vss sg13_lv_nmos w=0.3u l=0.13u
+XS2P vcmfb ph2_b botn vdd sg13_lv_pmos w=0.6u l=0.13u
 
 * WIRE LOADS
 XWF vcmfb vss cparasitic c=5f  $ runs to the four load gates
-XWTP topp vss cparasitic c=1f
-XWTN topn vss cparasitic c=1f
 XWBP botp vss cparasitic c=1f
 XWBN botn vss cparasitic c=1f
 
