@@ -55,7 +55,7 @@ $(SPICEINIT):
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $@
 	echo "set num_threads=1" >> $@
 
-.PHONY: switch-ron comparator-decision sense-threshold sense-offset ota-gain bias-code
+.PHONY: switch-ron comparator-decision sense-threshold sense-offset ota-gain bias-code cm-code-step
 
 define block_bench
 	sed 's|\.\./spice/|$(CURDIR)/spice/|g' bench/$(1).sp > $(REVIEW_DIR)/$(1).sp
@@ -87,6 +87,30 @@ ota-gain: $(SPICEINIT)
 
 bias-code: $(SPICEINIT)
 	$(call block_bench,bias_code)
+
+# Output common mode at mid-phi2 through the code steps 15 to 0 and 0 to 15 after the wake, in the
+# short stage deck. Prints the worst error from vcm of the 4 settling and the 4 tested periods of each code.
+CM_STEP_CODES   := 15,0,15
+CM_STEP_WAKE    := 16
+CM_STEP_CORNERS := tt ss_hot ff_cold
+
+cm-code-step:
+	@for corner in $(CM_STEP_CORNERS); do \
+	  dir=build/cycle/cm_step_$$corner; mkdir -p $$dir; \
+	  cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $$dir/; echo "set num_threads=1" >> $$dir/.spiceinit; \
+	  $(PYTHON) -m measure.cycle --corner $$corner --codes $(CM_STEP_CODES) --wake $(CM_STEP_WAKE) --inputs "" > $$dir/cycle.sp || exit 1; \
+	  (cd $$dir && PDK=ihp-sg13g2 ngspice -b cycle.sp > cycle.log 2>&1) || exit 1; \
+	  $(PYTHON) -m measure.cycle_post $$dir/cycle.sp > $$dir/table.txt || exit 1; \
+	  awk -v corner=$$corner -v wake=$(CM_STEP_WAKE) -v codes=$(CM_STEP_CODES) ' \
+	    BEGIN { count = split(codes, code, ",") } \
+	    $$1 ~ /^[0-9]+$$/ { n = $$1 - wake; if (n < 0 || n >= 8 * count) next; \
+	      group = int(n / 8) + 1; kind = (n % 8 < 4) ? "settle" : "tested"; \
+	      error = 1000 * ($$4 - 0.6); if (error < 0) error = -error; \
+	      if (error > worst[group, kind]) worst[group, kind] = error } \
+	    END { for (group = 1; group <= count; group++) \
+	      printf "%s code %s: cm_settle_err_mv = %.1f cm_tested_err_mv = %.1f\n", corner, code[group], \
+	        worst[group, "settle"], worst[group, "tested"] }' $$dir/table.txt; \
+	done
 
 # The sense offset over 30 mismatch seeds, one run each
 sense-offset: $(SPICEINIT)
