@@ -31,30 +31,36 @@ XTAIL tdrain vbn 0 0 sg13_lv_nmos w=200u l=0.2u ng=64
 .control
 set num_threads=1
 save vtail#branch
-* cases: 10-bit mode over 16 periods of 25 ns, then the monitor mode over 16 periods of 400 ns
-foreach mode 0 1
-  alter vmode dc=$mode
-  if $mode = 0
-    set period = 25n
-    set prefix = ""
-  else
-    set period = 400n
-    set prefix = "mon_"
-  end
-  let span = 16*$period
-  tran $period/100 $&span uic
-  let itail = 1e6*i(vtail)
-  let final = itail[length(itail)-1]
-  let peak = vecmax(itail)
-  meas tran i4 find i(vtail) at=$&span/4
-  meas tran i8 find i(vtail) at=$&span/2
-  let ratio4 = 1e6*i4/final
-  let ratio8 = 1e6*i8/final
-  let overshoot = 100*(peak/final-1)
-  echo "wake_{$prefix}final_ua = $&final"
-  echo "wake_{$prefix}period4_ratio = $&ratio4"
-  echo "wake_{$prefix}period8_ratio = $&ratio8"
-  echo "wake_{$prefix}overshoot_pct = $&overshoot"
-end
+
+* 10-BIT MODE, 16 PERIODS OF 25 NS
+tran 0.25n 400n uic
+let itail = 1e6*i(vtail)
+let final = itail[length(itail)-1]
+let peak = vecmax(itail)
+meas tran i4 find i(vtail) at=100n
+meas tran i8 find i(vtail) at=200n
+let ratio4 = 1e6*i4/final
+let ratio8 = 1e6*i8/final
+let overshoot = 100*(peak/final-1)
+echo "wake_final_ua = $&final"
+echo "wake_period4_ratio = $&ratio4"
+echo "wake_period8_ratio = $&ratio8"
+echo "wake_overshoot_pct = $&overshoot"
+
+* MONITOR MODE, 16 PERIODS OF 400 NS
+alter vmode dc=1
+tran 4n 6.4u uic
+let itail = 1e6*i(vtail)
+let final = itail[length(itail)-1]
+let peak = vecmax(itail)
+meas tran i4 find i(vtail) at=1.6u
+meas tran i8 find i(vtail) at=3.2u
+let ratio4 = 1e6*i4/final
+let ratio8 = 1e6*i8/final
+let overshoot = 100*(peak/final-1)
+echo "wake_mon_final_ua = $&final"
+echo "wake_mon_period4_ratio = $&ratio4"
+echo "wake_mon_period8_ratio = $&ratio8"
+echo "wake_mon_overshoot_pct = $&overshoot"
 .endc
 .end
