@@ -12,8 +12,8 @@ XI2P ph2_b ph2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 XI2N ph2_b ph2 vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * PHI1 RESET TO VBPL
-* vcmfb itself floats in phi1, and the 0.9 pF of load gates keeps the balance point as the loop's memory.
-* Tying it to vbpl as well would multiply the replica's 2 mV to 5 mV offset by (Cs + Cgate) / Cs, about 14.
+* vcmfb itself floats in phi1, and the 0.62 pF of load gates keeps the balance point as the loop's memory.
+* Tying it to vbpl as well would multiply the replica's 2 mV to 5 mV offset by (Cs + Cgate) / Cs, about 9.
 * Every node here sits between 0.6 V and 1.1 V, where neither half of a gate conducts well at
 * ss 1.08 V, so the switches are transmission gates. No bootstrap may draw charge from vcmfb or vbpl.
 XR1N vbpl ph1 botp vss sg13_lv_nmos w=0.3u l=0.13u
