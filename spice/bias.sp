@@ -67,17 +67,17 @@ XS15 dac15 t15 vbn vss sg13_lv_nmos w=1u l=0.13u
 * TAIL REPLICA
 * vbn sits on the drain of an input-pair replica, so the replica tail sees the OTA tail's Vds.
 XRI vbn vcmi tail_copy vss sg13_lv_nmos w=4u l=0.13u ng=2
-XRS vbn ibias tail_copy vss sg13_lv_nmos w=1u l=0.13u  $ carries the replica while vcmi is low, which bounds vbn at wake
 XRT tail_copy vbn vss vss sg13_lv_nmos w=6.25u l=0.2u ng=2
 XRTD vbn en_b vss vss sg13_lv_nmos w=1u l=0.13u
 
 * VCMI START-UP
 * vcmi waits for pscale, and pscale waits for vcmi through its cascode, while the 1 pF on vcmi charges
-* from a leg of 1/64 of the tail. Below about 0.3 V a detector turns a follower on that lifts vcmi
-* within a few ns. The lowest vcmi in use is about 0.42 V (monitor mode, code 0).
+* from a leg of 1/64 of the tail. Below about 0.3 V a detector turns on a follower that lifts vcmi
+* within a few ns. The lowest vcmi in use is 0.39 V (monitor mode, code 0, ff 0 C), where the
+* detector output stays below 15 mV.
 XSU1 su_top en_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-XSU2 su vcmi su_top vdd sg13_lv_pmos w=0.15u l=2u  $ weak, trips near the NMOS threshold
-XSU3 su vcmi vss vss sg13_lv_nmos w=1u l=0.13u
+XSU2 su vcmi su_top vdd sg13_lv_pmos w=0.15u l=8u  $ weak, trips near the NMOS threshold
+XSU3 su vcmi vss vss sg13_lv_nmos w=2u l=0.13u
 XSU4 su en_b vss vss sg13_lv_nmos w=0.3u l=0.13u
 XSU5 vdd su vcmi vss sg13_lv_nmos w=1u l=0.13u
 
