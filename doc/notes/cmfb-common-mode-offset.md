@@ -16,5 +16,6 @@ from cycle to cycle, and part of the offset may come from that.
 
 ## Status
 
-Not fixed. The stage bench, which resets the summing nodes, should show the phi2 common mode. An offset of
-20 mV costs the PMOS cascode at the 0.80 V output the same 20 mV of margin.
+The refresh capacitors are gone (see the note on the code step). With the sense capacitors reset to vbpl in
+every phi1, the short stage deck gives 0.609 V to 0.613 V in phi2 at code 15 at tt and 0.585 V to 0.600 V at
+ss 85 C, which is the replica offset of 2 mV to 5 mV (cm_balance) plus about 6 mV of switch charge.
