@@ -41,6 +41,9 @@ Von outn 0 0.6
 Bfb vcmfb_src 0 v=v(vbpl)+0.3*tanh(1e5*(i(vop)+i(von)))
 Vfb vcmfb_src vcmfb dc 0 ac 1
 
+* The vcmi detector's inverter can stall the Newton search at ss 0 C; its output is low at every working point.
+.nodeset v(xbias.su)=0
+
 .control
 set num_threads=1
 foreach mode 0 1

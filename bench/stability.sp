@@ -97,6 +97,9 @@ Rsn sn0 sum_n 1e8
 Bcf cf0 0 v=v(vbpl)+(v(outp)+v(outn))/2-0.6
 Rcf cf0 vcmfb 1e7
 
+* The vcmi detector's inverter can stall the Newton search at ss 0 C; its output is low at every working point.
+.nodeset v(xbias.su)=0
+
 .control
 set num_threads=1
 * cases: code 0 and code 15 in the 10-bit mode, then in the monitor mode

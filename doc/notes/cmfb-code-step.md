@@ -58,14 +58,23 @@ worst |phi2 common mode at mid-phi2 - 0.6 V|.
 | ss 85 C | 15 | 0.4 mV | 14.7 mV |
 | ss 85 C | 0 | 385 mV | 252 mV |
 | ss 85 C | 15 | 229 mV | 16.9 mV |
+| ff 0 C | 15 | 15.8 mV | 21.4 mV |
+| ff 0 C | 0 | 358 mV | 124 mV |
+| ff 0 C | 15 | 328 mV | 21.0 mV |
 
 In the search order at tt (`--codes 7,11 --wake 16`) the tested periods stay within 25 mV (0.618 V to
 0.625 V at code 7, 0.622 V to 0.623 V at code 11). The first settling period after the change is off by
 +302 mV (15 to 7) and -120 mV (7 to 11), and the fourth by 25 mV and 14 mV. The wake settles to within 10 mV
 by period 8.
 
-Common-mode phase margin (stability) is 78.1 deg to 85.0 deg at tt and 71.5 deg to 83.8 deg at ss 85 C over
-codes 0 and 15 in both modes. The differential margin is 78.6 deg or more at both corners.
+Phase margins from stability over codes 0 and 15 in both modes:
+
+| Corner | pm_cm | pm_diff |
+|---|---|---|
+| tt | 78.1 deg to 85.0 deg | 78.7 deg to 82.8 deg |
+| ss 85 C | 71.5 deg to 83.8 deg | 78.6 deg to 83.0 deg |
+| ss 0 C | 70.3 deg to 82.5 deg | 77.0 deg to 83.2 deg |
+| ff 0 C | 80.2 deg to 86.2 deg | 77.4 deg to 82.9 deg |
 
 ## Still open
 
