@@ -71,8 +71,8 @@ Phase margins from stability over codes 0 and 15 in both modes:
 
 | Corner | pm_cm | pm_diff |
 |---|---|---|
-| tt | 78.1 deg to 85.0 deg | 78.7 deg to 82.8 deg |
-| ss 85 C | 71.5 deg to 83.8 deg | 78.6 deg to 83.0 deg |
+| tt | 78.0 deg to 84.5 deg | 78.6 deg to 82.8 deg |
+| ss 85 C | 71.2 deg to 83.2 deg | 78.5 deg to 83.0 deg |
 | ss 0 C | 70.3 deg to 82.5 deg | 77.0 deg to 83.2 deg |
 | ff 0 C | 80.2 deg to 86.2 deg | 77.4 deg to 82.9 deg |
 
