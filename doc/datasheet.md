@@ -126,9 +126,9 @@ Three block targets of the lazmdac architecture (section Blocks) are missed and 
 | Input network | a bootstrapped NMOS switch from each pair to each side's sampling node, and for every input line an always-off copy of its switch to the opposite side, so the disconnected pair couples in as common mode |
 | MDAC | Cs = Cf = 200 fF a side (two 100 fF cap_cmim units each), bottom-plate sampling, sub-DAC to vrefp, vrefn or vcm |
 | OTA | fully differential telescopic cascode, NMOS input, one-device tail, gain-boosted cascodes |
-| CMFB | switched capacitor, sense capacitors always on the outputs, refresh capacitors swapped in during phi2 |
+| CMFB | switched capacitor, one 37.5 fF sense capacitor a side on the outputs, its bottom plate at vbpl in phi1 and on vcmfb in phi2, so the load gates hold the balance point between phases |
 | Bias | cascode mirror from ibias, 15-unit geometric tail DAC from 16 µA to 256 µA (1 µA to 16 µA in the monitor mode) |
-| Bootstrap | constant-Vgs gate generator for the input, Cf sampling, output-short, sub-DAC (vcm and vrefn) and CMFB refresh switches. The top-plate, flip and CMFB swap switches take their boosted gate from vcm, because a bootstrap draws charge from its input terminal. The calibration presets and the switches to vrefp are plain devices |
+| Bootstrap | constant-Vgs gate generator for the input, Cf sampling, output-short and sub-DAC (vcm and vrefn) switches. The top-plate and flip switches take their boosted gate from vcm, because a bootstrap draws charge from its input terminal. The CMFB's switches are transmission gates. The calibration presets and the switches to vrefp are plain devices |
 | Comparators | two StrongARM comparators at ±Vref/4, a third with a capacitive threshold at Vref - 5 % FS for settling |
 | Drivers | non-overlapping phases, switch enables and sub-DAC selection from the comparator latches |
 | Logic | SystemVerilog controller, simulated with the transistors through d_cosim and Verilator |
