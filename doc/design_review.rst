@@ -176,3 +176,35 @@ and the repairs below come from that reading.
      - Serious
      - The stage bench gives no calibration time for a mode that did not calibrate.
      - test_stage_figures_when_done_never_rises
+   * - The common-mode loop did not hold through phi2 or a code change. A code step moved the load gates'
+       balance point by tens of mV, the sense capacitors carried the whole move to the outputs, and each
+       refresh removed a fifth of it a period, so the step at code 7 reached +0.18 V instead of +0.40 V. The
+       bias also came up late and overshot by a factor of 3, which dropped the common mode to 0.1 V.
+     - Serious
+     - The refresh capacitors are gone. One 37.5 fF sense capacitor a side has its bottom plate at vbpl in
+       phi1 and on vcmfb in phi2, and vcmfb floats in phi1, so the load gates hold the balance point and the
+       steady phi2 error is the replica offset. The bias switches the monitor units off the mirror in the
+       10-bit mode, feeds its PMOS reference from four units, and lifts vcmi while it is below 0.3 V.
+     - ``make cm-code-step`` (code steps 15 to 0 and 0 to 15 at tt, ss_hot and ff_cold), the stage bench's
+       tested_cm_error_40m_mv and tested_cm_error_2m5_mv, and pm_cm
+   * - The sub-DAC did not wait for the decision. Each comparator's latch kept the previous decision through
+       phi1 and the sub-DAC took it about 8 gate delays after the strobe, pushing the regenerating comparator
+       towards the old D.
+     - Serious
+     - The latches are cleared while phi1e is high, and each comparator gives a decided flag. A conversion's
+       sub-DAC switch turns on only once both have decided, with no deadline, from the same latches that the
+       logic reads as d.
+     - ``make subdac-wait`` at tt and ss_cold (one switch per phi2, matching d), function_tt and function
+   * - The input switches opened 41 ps after the sub-ADC strobe, so the bottom plates floated during
+       regeneration and an input of 110 mV was read as 59 mV.
+     - Serious
+     - phi1 of the input switches ends only once both comparators have decided, and phi2 follows it.
+     - the short stage deck's conversions near both thresholds, function_tt and function
+   * - The gain-boost loops' stability was not shown. A booster doublet below the main loop's bandwidth
+       would leave a slow tail that the mid-phi2 sense cannot see.
+     - Serious
+     - A command bench breaks each booster loop at its cascode gate in a probe copy of the netlist's OTA,
+       with the main loop closed, and prints every margin (project row booster_pm, at least 60 degrees).
+       The margins are 35 to 61 degrees, so the row stands open. A scratch change (booster mirrors at
+       L = 0.2 um and 100 fF on the NMOS cascode gates) reached 58 to 69 degrees and is not in the design.
+     - booster_pm at every corner, ``make booster-pm``
