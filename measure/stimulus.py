@@ -104,7 +104,12 @@ def write(bench, stream):
     monitor = [part for part in parts if part.mode == "8b"]
     # mode and sync change between the last fast edge and the first slow one, so that edge samples both
     mode_rise = monitor[0].clock_from - MODE_LEAD if monitor and monitor[0] is not first else 0.0
-    mode = [(0.0, HIGH)] if monitor and monitor[0] is first else [(0.0, 0), (mode_rise, 0), (mode_rise + EDGE, HIGH)]
+    if not monitor:
+        mode = [(0.0, 0), (EDGE, 0)]
+    elif monitor[0] is first:
+        mode = [(0.0, HIGH)]
+    else:
+        mode = [(0.0, 0), (mode_rise, 0), (mode_rise + EDGE, HIGH)]
     residue_points = inputs(first) if first.mode == "10b" else [(0.0, 0.0)]
     sensor_points = [(0.0, 0.0)] + (inputs(monitor[0]) if monitor else [])
     if bench.startswith("feedthrough"):

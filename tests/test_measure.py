@@ -226,3 +226,26 @@ def test_stage_figures_count_a_second_rise_of_done():
     run, segment = stage_run(done_period=40, second_done=50)
     found = stage_post.segment_figures(run, segment, plan.pd_release(), 1.2)
     assert found["errors"] == 1
+
+
+# STIMULUS
+
+def source_levels(bench, name):
+    import io
+    from measure import stimulus
+    text = io.StringIO()
+    stimulus.write(bench, text)
+    lines = text.getvalue().split("\n")
+    start = next(index for index, line in enumerate(lines) if line.startswith(f"{name} "))
+    body = []
+    for line in lines[start + 1:]:
+        if not line.startswith("+ ") or line == "+ )":
+            break
+        body += line[2:].split()
+    return body[1::2]
+
+
+def test_ten_bit_benches_keep_the_mode_pin_low():
+    for bench in ("search", "bias_open"):
+        assert "{vdd}" not in source_levels(bench, "VMODE"), bench
+    assert source_levels("stage", "VMODE")[-1] == "{vdd}"
