@@ -12,19 +12,31 @@ from . import plan, stimulus, waves
 
 ROOT = Path(__file__).resolve().parent.parent
 COLUMNS = ["done", "obs3", "obs2", "obs1", "obs0"]
-ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted", re.M)
+ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|failed to load|"
+                    r"Cannot open shared library", re.M)
 
 
 class BenchError(Exception):
     pass
 
 
-def deck_text(header, netlist, sweep, last_code=15):
+def stage_text():
+    """spice/lazmdac.sp with the project's root in place of $ROOT and its includes made absolute.
+
+    signoff fills in $ROOT only in the decks that it runs itself, and d_cosim given the bare name fails
+    to load while ngspice goes on without the logic."""
+    text = (ROOT / "spice/lazmdac.sp").read_text().replace("$ROOT", str(ROOT))
+    return re.sub(r"^\.include\s+(\S+)", lambda found: f".include {ROOT / 'spice' / found[1]}", text, flags=re.M)
+
+
+def deck_text(header, netlist, sweep, last_code=15, stage="lazmdac.sp"):
     lines = (ROOT / "bench/search.sp").read_text().split("\n")
     body = []
     for line in lines[1:]:
         include = re.match(r"\.include\s+(\S+)", line)
-        if include:
+        if include and include[1].endswith("spice/lazmdac.sp"):
+            line = f".include {stage}"
+        elif include:
             line = f".include {(ROOT / 'bench' / include[1]).resolve()}"
         body.append(line)
     sweep_level = "{vdd}" if sweep else "0"
@@ -50,6 +62,7 @@ def simulate(folder, header, netlist, sweep, last_code=15):
     place = Path(folder) / name
     place.mkdir(exist_ok=True)
     deck = place / f"{name}.sp"
+    (place / "lazmdac.sp").write_text(stage_text())
     text = deck_text(header, netlist, sweep, last_code).replace(".end\n", "")
     deck.write_text(text + ".end\n")
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=place, capture_output=True, text=True, timeout=1800)

@@ -249,3 +249,11 @@ def test_ten_bit_benches_keep_the_mode_pin_low():
     for bench in ("search", "bias_open"):
         assert "{vdd}" not in source_levels(bench, "VMODE"), bench
     assert source_levels("stage", "VMODE")[-1] == "{vdd}"
+
+
+def test_search_deck_loads_the_logic_from_the_project():
+    from measure import search_bench
+    text = search_bench.stage_text()
+    assert "$ROOT" not in text and str(search_bench.ROOT / "build/rtl/lazmdac_cosim.so") in text
+    assert all(line.split()[1].startswith("/") for line in text.split("\n") if line.startswith(".include"))
+    assert search_bench.ERRORS.search("Message: d_cosim failed to load simulation binary x.so.")

@@ -15,3 +15,11 @@ mode's sixteenth of the tail at the 10-bit clock, where no code can settle.
 
 A bench without a monitor segment holds mode low. A test of the generator checks the mode pin of the search,
 bias-open and stage benches.
+
+## The logic was missing from the search bench as well
+
+The same runs showed a second fault. The search bench writes its own decks, and signoff fills in $ROOT only
+in the decks that it runs itself, so d_cosim was given the bare name $ROOT/build/rtl/lazmdac_cosim.so. It
+failed to load, and ngspice went on without the logic, so done never rose and the observe bus read zero. The
+bench now writes a copy of the stage netlist with the project's root in place, and any "failed to load" in
+its log fails the run.
