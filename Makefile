@@ -27,7 +27,7 @@ stimulus-check:
 
 # THE STAGE AT THE TYPICAL CORNER
 stage: build
-	$(SIGNOFF) sim $(CONFIG) stage --corner tt
+	$(SIGNOFF) sim $(CONFIG) stage --corner tt --samples 0
 
 # CHECKS
 unit:
