@@ -47,8 +47,8 @@ def step_sequence():
     role is 'offset' (the mid-scale sample), 'judged', 'function' (judged for function only) or 'over'."""
     sequence = [(0.0, "offset"), (0.0, "judged"), (0.99 * VREF, "judged"), (-0.99 * VREF, "judged")]
     sequence += [(0.1 + 0.01, "judged"), (0.1 - 0.01, "judged"), (-0.1 + 0.01, "judged"), (-0.1 - 0.01, "judged")]
-    ramp = 6
-    sequence += [(-1.1 * VREF + 2.2 * VREF * index / (ramp - 1), "function") for index in range(ramp)]
+    # a threshold that had moved to the middle of the redundancy would put these residues beyond +-Vref
+    sequence += [(-0.75 * VREF, "function"), (0.75 * VREF, "function")]
     return sequence + [(1.25 * VREF, "over"), (-0.99 * VREF, "judged")]
 
 

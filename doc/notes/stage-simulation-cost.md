@@ -23,3 +23,17 @@ period (the controller deck without transistors showed it).
   vrefp use plain PMOS devices; the next-stage replica in the benches takes its gate drive from the bench.
 - Shorter runs: 22 samples a mode in the stage bench, and the search and bias-open runs stop once their
   answer is in.
+
+## Second landing
+
+With both modes converting, a whole stage run took 27 to 31 minutes under eight parallel runs (tt, ss_cold,
+ff_cold, schematic). A run costs about 40 ms an accepted time point, nine tenths of it in the device loads
+(824 PSP devices), at about 195 points a 40 MS/s period and 280 a 2.5 MS/s period. A larger tmax (10 ns and
+20 ns against 5 ns) did not shorten the monitor-mode deck, so the points come from the edges and the settling.
+The records were cut where they bought nothing:
+
+- the samples start one period after a passing calibration (58 in place of 66),
+- the step sequence keeps one over-range case, and the ramp over +-1.1 Vref becomes two points at
+  +-0.75 Vref, where a threshold moved into the middle of the redundancy would put the residue beyond +-Vref,
+- the feedthrough records have a 12-period wake and 12 samples at each of the two codes,
+- the sweep stops after the search result's margin code, unless no code up to there passes.
