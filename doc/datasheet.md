@@ -66,25 +66,27 @@ done stays low and the stage stops until pd or mode changes.
 
 ## Stage results
 
-The stage does not yet meet its specification. In the CI run of 21 December 2026 (schematic, every corner,
-10 mismatch samples at tt) the 10-bit mode found no passing code at tt, ss_hot and ff_cold, and the 2.5 MS/s
-mode none at tt and ss_hot, so the stage stopped with done low in those runs as designed. Where a mode did
-calibrate, the sub-ADC decision reached the sub-DAC one sample late and the residue error was 51 % to 55 % FS.
-The README's results table gives every row. The design note "Stage: the 10-bit mode finds no passing code
-(open)" holds what is known.
+The stage converts in both modes on the schematic at tt, ss 1.08 V 0 C and ff 1.32 V 0 C: the search finds a
+code, done rises 56.6 periods after pd or the mode change, and every decision and residue of the step
+sequence is within its limits. At ss 1.08 V 85 C the stage transient stops at 1.21 us with "timestep too
+small" while the sense comparator regenerates in the fourth step of the 10-bit search, so that corner gives
+no stage figure yet. The README's results table gives every row from the CI run, with its worst corner.
 
-| Figure | Result | Run |
-|---|---|---|
-| Feedthrough of a full-scale 19 MHz sine, 10-bit mode | -132.8 dBFS worst (ss_hot) | CI, feedthrough_10b |
-| Feedthrough, monitor mode | -122.0 dBFS worst (ss_hot) | CI, feedthrough_8b |
-| Differential phase margin, codes 0 and 15, both modes | 76.8° worst (ff_cold) | CI, stability |
-| Common-mode phase margin, same cases | 76.3° worst (ss_cold) | CI, stability |
-| Rises of done with ibias open | 0 at every corner | CI, bias_open |
-| Output common mode at the start of phi2 | 0.579 V to 0.661 V over the corners | CI, stage |
+| Figure | tt | ss 1.08 V 0 C | ff 1.32 V 0 C |
+|---|---|---|---|
+| Calibrated code, 10-bit mode | 10 | 11 | 9 |
+| Calibrated code, monitor mode | 9 | 9 | 8 |
+| Supply power at 40 MS/s after calibration | 0.272 mW | 0.264 mW | 0.281 mW |
+| Supply power at 2.5 MS/s after calibration | 15.6 uW | 12.9 uW | 16.6 uW |
+| Worst phi2 common-mode error of the tested periods, 10-bit / monitor | 20.7 / 22.8 mV | 26.2 / 21.2 mV | 26.7 / 34.4 mV |
 
-The feedthrough benches drive the analog stage from bench sources at the logic's timing with the tail at code
-15 and no calibration cycles, because the full search would double their run time. Both copies see the same
-edges, so the figure is the disconnected pair's feedthrough alone.
+These figures are from the schematic, run by `signoff sim signoff/lazmdac.toml stage --corner C --samples 0`
+on 22 December 2026 before the step sequence lost its ramp (the CI run's figures are in the README). The
+logic's bias power is not included, and ibias is sourced by the bench.
+
+The feedthrough benches drive the analog stage from bench sources at the logic's timing, with no calibration
+cycles, first at the top tail code and then at code 0, and each copy has its own reference network. Both
+copies see the same edges, so the figure is the disconnected pair's feedthrough alone.
 
 ## Block results
 
@@ -101,7 +103,9 @@ loads, no mismatch unless stated), run by the bench named beside it.
 | Bias | monitor-mode division of the tail | 15.5 | 15.7 | 14.9 | 15.5 | bench/bias_code.sp |
 | Bootstrap | on-resistance of a 4 µm switch at 0.35 V, 0.6 V and 0.85 V | 213 to 259 Ω | 288, 332, 384 Ω | | | `make switch-ron`, bench/switch_ron.sp |
 | Comparator | threshold (ideal 100 mV) | 95.5 mV | 105.5 mV | 94.2 mV | 94.1 mV | `make comparator-decision`, bench/comparator_decision.sp |
-| Comparator | decision time at 1 mV overdrive | 0.38 ns | 0.79 ns | 0.64 ns | 0.25 ns | bench/comparator_decision.sp |
+| OTA | A0 at outputs of 0.40 V and 0.80 V, codes 0 / 15, output common mode 0.575 V (0.625 V) | 72.3 / 66.8 dB (75.8 / 70.6 dB) | 76.5 / 69.4 dB (77.6 / 70.5 dB) | 68.4 / 65.3 dB (73.0 / 67.0 dB) | 72.5 / 63.8 dB (77.4 / 72.1 dB) | `make ota-gain-cm`, bench/ota_gain.sp |
+| OTA | gain-boost loop phase margin, worst of the four loops, codes 0 and 15, both modes | 35.9° | 35.1° | 36.4° | 35.1° | `make booster-pm`, measure/booster_bench.py |
+| Comparator | decision time at 1 mV overdrive, latch cleared in phi1e | 0.367 ns | 0.762 ns | 0.613 ns | 0.240 ns | bench/comparator_decision.sp |
 | Sense | threshold, positive and negative steps (ideal 360 mV) | 359.96 mV | 359.87, 359.90 mV | 359.96 mV | 359.99 mV | `make sense-threshold`, bench/sense_threshold.sp |
 
 The tt threshold of the comparator varies with mismatch by 5.7 mV sigma and the sense threshold by 1.3 mV
@@ -113,9 +117,9 @@ Three block targets of the lazmdac architecture (section Blocks) are missed and 
 - The OTA's Vdsat is 100 mV to 115 mV at 85 C against 75 mV. The weak-inversion floor 2nkT/q is 76 mV to 78 mV
   there, so no size reaches the target. The headroom margin is 22.5 mV at ss 85 C against 35 mV after three
   recorded attempts (design note "OTA: headroom at ss 85 C misses 35 mV").
-- The comparator decides in 0.79 ns at ss 1.08 V 0 C against 0.5 ns, after three recorded attempts
-  (design note "Comparator: decision time at ss, 1.08 V, 0 C"). The sub-DAC gates wait for the latch, so the decision delays the
-  start of settling by about 0.3 ns and never picks a wrong reference.
+- The comparator decides in 0.76 ns at ss 1.08 V 0 C against 0.5 ns (0.79 ns before its latch was cleared in phi1e), after three recorded attempts
+  (design note "Comparator: decision time at ss, 1.08 V, 0 C"). phi1 of the input switches and the sub-DAC wait for both
+  decisions, so a late decision delays the start of settling and never picks a wrong reference.
 - The bootstrap's small enable-logic nodes overshoot vdd + 50 mV by 45 mV to 100 mV for up to 110 ps an edge.
   No device on a boosted node does (design note "Bootstrap: edge overshoot on the enable logic").
 
