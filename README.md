@@ -26,7 +26,36 @@ doc/design_review.rst, and doc/notes/ keeps a note on each design failure met so
 
 ## Results
 
-RESULTS_TABLE
+From the CI run of 22 December 2026 on a clean clone (`signoff run signoff/lazmdac.toml`, verdict
+`SIGNOFF OPEN`). Every figure is from the schematic. No layout exists yet, and the model is not built.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| function_tt: stage bench failures at tt | 0 | 0 | tt | met |
+| function: stage bench failures at every corner | 0 | 0 at tt, ss_cold, ff_cold; no figure at ss_hot | ss_hot | pending |
+| calibration_time: sample clocks to done | 64 | 56.63 | tt, ss_cold, ff_cold; no figure at ss_hot | pending |
+| residue_40m | 0.4 % FS | 0.255 % FS | tt; no figure at ss_hot | pending |
+| residue_40m_mismatch (10 samples at tt) | 0.4 % FS | MISMATCH40 | tt | STATUS40 |
+| residue_2m5 | 0.4 % FS | 0.313 % FS | ss_cold; no figure at ss_hot | pending |
+| residue_2m5_mismatch (10 samples at tt) | 0.4 % FS | MISMATCH25 | tt | STATUS25 |
+| power_40m at tt | 0.6 mW | 0.272 mW | tt | met |
+| power_2m5 at tt (stretch) | 60 µW | 15.6 µW | tt | met |
+| bias_open: rises of done with ibias open | 0 | BIASOPEN | every corner | STATUSBO |
+| feedthrough_10b (and its -60 dBFS stretch row) | -48 dBFS | FT10 | FT10C | STATUSFT10 |
+| feedthrough_8b (and its -60 dBFS stretch row) | -48 dBFS | FT8 | FT8C | STATUSFT8 |
+| pm_diff | 60° | PMD | PMDC | STATUSPMD |
+| pm_cm | 45° | PMC | PMCC | STATUSPMC |
+| search: search result against the sweep | 1 code | SEARCH | SEARCHC | STATUSSEARCH |
+| logic_reset: unknown outputs after reset | 0 | 0 | no corner | met |
+| booster_pm (project): gain-boost loop margin | 60° | BOOST | BOOSTC | pending |
+| phi2_cm_40m, phi2_cm_2m5 (project): tested common-mode error | 25 mV | 26.7 mV, 34.3 mV | ff_cold | pending |
+| sweep_code0_fails (project): code 0 passing in the sweep | 0 | SWEEP0 | every corner | STATUSSW0 |
+| model_agreement, sndr_monitor, logic_bench | | not built | | pending |
+| flow_setup, flow_hold, flow_route, power goal | | not built | | pending |
+
+At ss 1.08 V 85 C the stage transient stops at 1.21 us with "timestep too small" while the sense comparator
+regenerates in the fourth step of the 10-bit search, so that corner gives no stage figure. At tt the stage
+calibrates to code 10 in the 10-bit mode and code 9 in the monitor mode.
 
 ## Run times
 
