@@ -59,7 +59,22 @@ calibrates to code 10 in the 10-bit mode and code 9 in the monitor mode.
 
 ## Run times
 
-RUN_TIMES
+Each heavy transient runs for about half an hour on a machine with eight runs in parallel, far over the
+5 minutes that the plan allowed, because a converting stage costs about 40 ms an accepted time point
+(design note "Stage bench: run time of the whole stage"). Single runs at tt took, with five to eight other
+runs on the same eight cores (`signoff sim ... --corner tt --samples 0`, 22 December 2026):
+
+| Bench | Run time at tt |
+|---|---|
+| stage (both modes, calibration and 16 samples each) | 1612 s |
+| search (product search, then the sweep to the margin code) | 1819 s |
+| feedthrough_10b (two copies, top code and code 0, 16 samples each) | 1035 s |
+| feedthrough_8b (likewise) | 1146 s |
+| bias_open | 533 s |
+| booster (four loops, four cases each) | 70 s |
+
+The stage and feedthrough records were shortened after these runs (12 samples a mode in the stage, 12 at each
+code in the feedthrough benches). CI_TIME
 
 ## Use
 

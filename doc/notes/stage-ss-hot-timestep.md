@@ -8,6 +8,9 @@ waveform up to the stop puts it in period 45 of the 10-bit segment, the second t
 search step, about 0.7 ns after the sense comparator's strobe. The outputs are then at 0.43 V and 0.81 V,
 settled, and the preceding tested periods of that step ran normally.
 
+Mismatch sample 5 at tt stops the same way at 17.97 us, in the tick-3 strobe of a tested period of the
+monitor-mode search (period 39 of that segment).
+
 ## What is known
 
 - tt, ss 1.08 V 0 C and ff 1.32 V 0 C run to the end with the same netlist and options
