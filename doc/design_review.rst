@@ -208,3 +208,18 @@ and the repairs below come from that reading.
        The margins are 35 to 61 degrees, so the row stands open. A scratch change (booster mirrors at
        L = 0.2 um and 100 fF on the NMOS cascode gates) reached 58 to 69 degrees and is not in the design.
      - booster_pm at every corner, ``make booster-pm``
+   * - The sense path was single-ended up to its latch, so a +50 mV common-mode move during the step moved
+       its threshold by 50 mV at tt, and at ss every step passed.
+     - Serious
+     - A differential candidate (two stages with tails, offsets stored after each, drawing current only in a
+       tested period) holds its threshold within 2.7 mV in its block bench. It is not in the stage yet, and
+       the item stays open. The stage converts at tt with the inverter cell now that the common mode holds.
+     - ``make sense-preamp-threshold`` for the candidate, ``make sense-threshold`` for the cell in the stage
+   * - CI was headed past its time: a converting stage run took 1117 s alone, and the whole run about 30
+       stage-run equivalents.
+     - Serious
+     - The samples start one period after a passing calibration, the step sequence keeps one over-range
+       case and two function points in place of the ramp, the feedthrough records are 12 periods of wake
+       and 12 samples at each of two codes, and the sweep stops at the search result's margin code. A
+       converting stage run still takes about half an hour with eight runs in parallel.
+     - the bench run times in the README
