@@ -26,35 +26,39 @@ doc/design_review.rst, and doc/notes/ keeps a note on each design failure met so
 
 ## Results
 
-From the CI run of 22 December 2026 on a clean clone (`signoff run signoff/lazmdac.toml`, verdict
-`SIGNOFF OPEN`). Every figure is from the schematic. No layout exists yet, and the model is not built.
+From the run of .ci/run on a clean clone on 22 December 2026 (`signoff run signoff/lazmdac.toml`). Every
+figure is from the schematic. No layout exists yet, and the model is not built. That run had not finished
+its feedthrough, search, booster and stability benches when this table was written, so the rows marked
+"single run" come from `signoff sim` at the corner named, on the same circuits with longer feedthrough
+records, and the other corners of those rows stand in the CI log only.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | function_tt: stage bench failures at tt | 0 | 0 | tt | met |
-| function: stage bench failures at every corner | 0 | 0 at tt, ss_cold, ff_cold; no figure at ss_hot | ss_hot | pending |
+| function: stage bench failures at every corner | 0 | 0 at tt, ss_cold and ff_cold; no figure at ss_hot | ss_hot | pending |
 | calibration_time: sample clocks to done | 64 | 56.63 | tt, ss_cold, ff_cold; no figure at ss_hot | pending |
 | residue_40m | 0.4 % FS | 0.255 % FS | tt; no figure at ss_hot | pending |
-| residue_40m_mismatch (10 samples at tt) | 0.4 % FS | MISMATCH40 | tt | STATUS40 |
+| residue_40m_mismatch (10 samples at tt) | 0.4 % FS | 0.269 % FS over samples 1 to 4; no figure from samples 5 and 10 | tt | pending |
 | residue_2m5 | 0.4 % FS | 0.313 % FS | ss_cold; no figure at ss_hot | pending |
-| residue_2m5_mismatch (10 samples at tt) | 0.4 % FS | MISMATCH25 | tt | STATUS25 |
+| residue_2m5_mismatch (10 samples at tt) | 0.4 % FS | 0.135 % FS over samples 1 to 4; no figure from samples 5 and 10 | tt | pending |
 | power_40m at tt | 0.6 mW | 0.272 mW | tt | met |
 | power_2m5 at tt (stretch) | 60 µW | 15.6 µW | tt | met |
-| bias_open: rises of done with ibias open | 0 | BIASOPEN | every corner | STATUSBO |
-| feedthrough_10b (and its -60 dBFS stretch row) | -48 dBFS | FT10 | FT10C | STATUSFT10 |
-| feedthrough_8b (and its -60 dBFS stretch row) | -48 dBFS | FT8 | FT8C | STATUSFT8 |
-| pm_diff | 60° | PMD | PMDC | STATUSPMD |
-| pm_cm | 45° | PMC | PMCC | STATUSPMC |
-| search: search result against the sweep | 1 code | SEARCH | SEARCHC | STATUSSEARCH |
+| bias_open: rises of done with ibias open | 0 | 0 | every corner | met |
+| feedthrough_10b (and its -60 dBFS stretch row) | -48 dBFS | -136.3 dBFS (single run) | tt | met at tt |
+| feedthrough_8b (and its -60 dBFS stretch row) | -48 dBFS | -124.7 dBFS (single run) | tt | met at tt |
+| pm_diff | 60° | 77.0° (block runs of the stability deck) | ss_cold | met in the block runs |
+| pm_cm | 45° | 70.3° (block runs of the stability deck) | ss_cold | met in the block runs |
+| search: search result against the sweep | 1 code | 0 at tt (single run: search 9, sweep 9); no figure at ss_hot | ss_hot | pending |
 | logic_reset: unknown outputs after reset | 0 | 0 | no corner | met |
-| booster_pm (project): gain-boost loop margin | 60° | BOOST | BOOSTC | pending |
+| booster_pm (project): gain-boost loop margin | 60° | 35.1° | ss_cold, ff_cold | pending |
 | phi2_cm_40m, phi2_cm_2m5 (project): tested common-mode error | 25 mV | 26.7 mV, 34.3 mV | ff_cold | pending |
-| sweep_code0_fails (project): code 0 passing in the sweep | 0 | SWEEP0 | every corner | STATUSSW0 |
+| sweep_code0_fails (project): code 0 passing in the sweep | 0 | 0 at tt (single run); no figure at ss_hot | ss_hot | pending |
 | model_agreement, sndr_monitor, logic_bench | | not built | | pending |
 | flow_setup, flow_hold, flow_route, power goal | | not built | | pending |
 
-At ss 1.08 V 85 C the stage transient stops at 1.21 us with "timestep too small" while the sense comparator
-regenerates in the fourth step of the 10-bit search, so that corner gives no stage figure. At tt the stage
+At ss 1.08 V 85 C, and in mismatch samples 5 and 10 at tt, the stage transient stops with "timestep too
+small" at a strobe of the sense comparator during a search, so those runs give no stage figure (design note
+"Stage: the transient stops at ss 1.08 V 85 C (open)"). At tt the stage
 calibrates to code 10 in the 10-bit mode and code 9 in the monitor mode.
 
 ## Run times
@@ -74,7 +78,11 @@ runs on the same eight cores (`signoff sim ... --corner tt --samples 0`, 22 Dece
 | booster (four loops, four cases each) | 70 s |
 
 The stage and feedthrough records were shortened after these runs (12 samples a mode in the stage, 12 at each
-code in the feedthrough benches). CI_TIME
+code in the feedthrough benches). The run of .ci/run on a clean clone had taken 69 minutes when this was
+written, with its feedthrough, search, booster and stability benches still running and other simulations
+sharing the cores for part of that time, so the whole CI run is expected near 90 minutes against the 120
+that CI allows and the 60 that the project aims at. The stage's 14 runs (4 corners and 10 mismatch samples)
+take most of it.
 
 ## Use
 
