@@ -8,8 +8,9 @@ waveform up to the stop puts it in period 45 of the 10-bit segment, the second t
 search step, about 0.7 ns after the sense comparator's strobe. The outputs are then at 0.43 V and 0.81 V,
 settled, and the preceding tested periods of that step ran normally.
 
-Mismatch sample 5 at tt stops the same way at 17.97 us, in the tick-3 strobe of a tested period of the
-monitor-mode search (period 39 of that segment).
+Mismatch sample 10 at tt stops at the same place (1.21 us), and sample 5 at 17.97 us, in the tick-3 strobe
+of a tested period of the monitor-mode search (period 39 of that segment). The search bench's deck at ss_hot,
+which is the stage deck without the mode change, stops at the same instant.
 
 ## What is known
 
