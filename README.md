@@ -28,9 +28,9 @@ doc/design_review.rst, and doc/notes/ keeps a note on each design failure met so
 
 From the run of .ci/run on a clean clone on 22 December 2026 (`signoff run signoff/lazmdac.toml`). Every
 figure is from the schematic. No layout exists yet, and the model is not built. That run had not finished
-its feedthrough, search, booster and stability benches when this table was written, so the rows marked
-"single run" come from `signoff sim` at the corner named, on the same circuits with longer feedthrough
-records, and the other corners of those rows stand in the CI log only.
+its feedthrough_8b, search and booster benches when this table was written, so the rows marked "single run"
+come from `signoff sim` at the corner named, on the same circuits with longer feedthrough records, and the
+other corners of those rows stand in the CI log only.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -38,16 +38,16 @@ records, and the other corners of those rows stand in the CI log only.
 | function: stage bench failures at every corner | 0 | 0 at tt, ss_cold and ff_cold; no figure at ss_hot | ss_hot | pending |
 | calibration_time: sample clocks to done | 64 | 56.63 | tt, ss_cold, ff_cold; no figure at ss_hot | pending |
 | residue_40m | 0.4 % FS | 0.255 % FS | tt; no figure at ss_hot | pending |
-| residue_40m_mismatch (10 samples at tt) | 0.4 % FS | 0.269 % FS over samples 1 to 4; no figure from samples 5 and 10 | tt | pending |
+| residue_40m_mismatch (10 samples at tt) | 0.4 % FS | 0.274 % FS over tt and samples 1 to 4 and 6 to 9; no figure from samples 5 and 10 | tt | pending |
 | residue_2m5 | 0.4 % FS | 0.313 % FS | ss_cold; no figure at ss_hot | pending |
-| residue_2m5_mismatch (10 samples at tt) | 0.4 % FS | 0.135 % FS over samples 1 to 4; no figure from samples 5 and 10 | tt | pending |
+| residue_2m5_mismatch (10 samples at tt) | 0.4 % FS | 0.151 % FS over tt and samples 1 to 4 and 6 to 9; no figure from samples 5 and 10 | tt | pending |
 | power_40m at tt | 0.6 mW | 0.272 mW | tt | met |
 | power_2m5 at tt (stretch) | 60 µW | 15.6 µW | tt | met |
 | bias_open: rises of done with ibias open | 0 | 0 | every corner | met |
-| feedthrough_10b (and its -60 dBFS stretch row) | -48 dBFS | -136.3 dBFS (single run) | tt | met at tt |
+| feedthrough_10b (and its -60 dBFS stretch row) | -48 dBFS | -134.6 dBFS | ss_hot | met |
 | feedthrough_8b (and its -60 dBFS stretch row) | -48 dBFS | -124.7 dBFS (single run) | tt | met at tt |
-| pm_diff | 60° | 77.0° (block runs of the stability deck) | ss_cold | met in the block runs |
-| pm_cm | 45° | 70.3° (block runs of the stability deck) | ss_cold | met in the block runs |
+| pm_diff | 60° | 77.0° | ss_cold | met |
+| pm_cm | 45° | 70.3° | ss_cold | met |
 | search: search result against the sweep | 1 code | 0 at tt (single run: search 9, sweep 9); no figure at ss_hot | ss_hot | pending |
 | logic_reset: unknown outputs after reset | 0 | 0 | no corner | met |
 | booster_pm (project): gain-boost loop margin | 60° | 35.1° | ss_cold, ff_cold | pending |
@@ -78,8 +78,8 @@ runs on the same eight cores (`signoff sim ... --corner tt --samples 0`, 22 Dece
 | booster (four loops, four cases each) | 70 s |
 
 The stage and feedthrough records were shortened after these runs (12 samples a mode in the stage, 12 at each
-code in the feedthrough benches). The run of .ci/run on a clean clone had taken 69 minutes when this was
-written, with its feedthrough, search, booster and stability benches still running and other simulations
+code in the feedthrough benches). The run of .ci/run on a clean clone had taken 80 minutes when this was
+written, with its feedthrough_8b, search and booster benches still running and other simulations
 sharing the cores for part of that time, so the whole CI run is expected near 90 minutes against the 120
 that CI allows and the 60 that the project aims at. The stage's 14 runs (4 corners and 10 mismatch samples)
 take most of it.
