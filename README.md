@@ -80,8 +80,9 @@ runs on the same eight cores (`signoff sim ... --corner tt --samples 0`, 22 Dece
 The stage and feedthrough records were shortened after these runs (12 samples a mode in the stage, 12 at each
 code in the feedthrough benches). The run of .ci/run on a clean clone had taken 80 minutes when this was
 written, with its feedthrough_8b, search and booster benches still running and other simulations
-sharing the cores for part of that time, so the whole CI run is expected near 90 minutes against the 120
-that CI allows and the 60 that the project aims at. The stage's 14 runs (4 corners and 10 mismatch samples)
+sharing the cores for part of that time, so the whole CI run is expected between 90 and 100 minutes against
+the 120 that CI allows and the 60 that the project aims at. signoff takes the benches in the order of the
+specification's rows, so the search bench, the longest single run at about 30 minutes, starts last. The stage's 14 runs (4 corners and 10 mismatch samples)
 take most of it.
 
 ## Use
