@@ -97,8 +97,8 @@ loads, no mismatch unless stated), run by the bench named beside it.
 |---|---|---|---|---|---|---|
 | OTA | A0 at outputs of 0.40 V and 0.80 V, code 15 | 69.3 dB | 70.2 dB | 66.6 dB | 69.3 dB | `make ota-gain`, bench/ota_gain.sp |
 | OTA | worst Vds - Vdsat (Vdsat = 2 Id/gm), code 15 | 5.9 mV | 36.9 mV | 22.5 mV | -24 mV | bench/ota_gain.sp |
-| OTA | differential phase margin, codes 0 and 15, both modes | 78.5° to 83.1° | 77.3° to 84.0° | 78.2° to 83.4° | 77.4° to 83.1° | bench/stability.sp |
-| CMFB | common-mode phase margin, same cases | 78.0° to 84.9° | 76.7° to 88.4° | 77.3° to 86.8° | 80.1° to 86.5° | bench/stability.sp |
+| OTA | differential phase margin, worst of codes 0 and 15 in both modes (clean-clone CI run, 22 December 2026) | 78.6° | 77.0° | 78.5° | 77.4° | bench/stability.sp |
+| CMFB | common-mode phase margin, same cases and run | 78.0° | 70.3° | 71.2° | 80.2° | bench/stability.sp |
 | Bias | tail at codes 0, 7 and 15 (10-bit mode) | 16.1, 60.2, 258 µA | 15.5, 57.4, 248 µA | 15.9, 58.5, 249 µA | 16.6, 63.2, 270 µA | `make bias-code`, bench/bias_code.sp |
 | Bias | monitor-mode division of the tail | 15.5 | 15.7 | 14.9 | 15.5 | bench/bias_code.sp |
 | Bootstrap | on-resistance of a 4 µm switch at 0.35 V, 0.6 V and 0.85 V | 213 to 259 Ω | 288, 332, 384 Ω | | | `make switch-ron`, bench/switch_ron.sp |
