@@ -13,7 +13,7 @@ XDRV l_ph1 l_cal l_pol l_strobe l_en l_msel l_t1_n l_t2_n l_t3_n l_t4_n l_t5_n l
 + sns_rst sns_clk sns_pol sns_en b_en b_msel b_t1 b_t2 b_t3 b_t4 b_t5 b_t6 b_t7 b_t8 b_t9 b_t10 b_t11 b_t12 b_t13 b_t14 b_t15 vdd vss drivers
 XBIAS ibias b_en b_msel b_t1 b_t2 b_t3 b_t4 b_t5 b_t6 b_t7 b_t8 b_t9 b_t10 b_t11 b_t12 b_t13 b_t14 b_t15
 + vbn vbnc vbpc vbpl vcmi vdd vss bias
-XCORE inp_res inn_res inp_sen inn_sen outp outn samp_p samp_n vcm vrefp vrefn vbn vbnc vbpc vbpl vcmi
+XCORE inp_res inn_res inp_sen inn_sen outp outn outp outn samp_p samp_n vcm vrefp vrefn vbn vbnc vbpc vbpl vcmi
 + s_res s_sen s_cf s_top s_flip s_short s_prep s_pren s_prep_b s_pren_b dacp dacn dacz dacp_b dacn_b s_cf s_flip vdd vss core
 XHI samp_p samp_n vrefp vrefn cmp_clk hi hi_n vdd vss comparator
 XLO samp_n samp_p vrefp vrefn cmp_clk lo lo_n vdd vss comparator
