@@ -3,6 +3,7 @@
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/lazmdac.toml
+CORE    := signoff/core.toml
 BENCHES := stage feedthrough_10b feedthrough_8b bias_open search
 
 include mk/rtl.mk
@@ -34,6 +35,7 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 signoff: build
+	$(SIGNOFF) run $(CORE)
 	$(SIGNOFF) run $(CONFIG)
 
 pending:
