@@ -7,7 +7,7 @@ sub-DAC wait for the comparator decisions, inputs beside both thresholds after o
 .temp 27
 .include ../spice/lazmdac.sp
 .include ../bench/nextstage.sp
-.option method=gear reltol=1e-3 xtrtol=7
+.option method=gear reltol=1e-3 trtol=20
 
 * SUPPLIES AND REFERENCES
 VDD vdd 0 {vdd}

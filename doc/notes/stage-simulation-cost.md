@@ -37,3 +37,21 @@ The records were cut where they bought nothing:
   +-0.75 Vref, where a threshold moved into the middle of the redundancy would put the residue beyond +-Vref,
 - the feedthrough records have a 12-period wake and 12 samples at each of the two codes,
 - the sweep stops after the search result's margin code, unless no code up to there passes.
+
+## Truncation tolerance
+
+The landed CI run took 81 minutes, with ss 85 C and mismatch samples 5 and 10 stopping early. With those
+runs finished and the differential sense in place it would pass 90 minutes. We therefore loosened the
+local truncation tolerance (trtol) from its default of 7 to 20, in signoff's options and in the short stage
+deck, and kept reltol at 1e-3. A short stage deck at tt (measure.cycle, 10-bit mode, code 10 after codes
+15, two wake periods, steps of 0, +0.396 V and -0.396 V, 14 periods, schematic) compared the settings:
+
+| trtol | Accepted points | Residue of the +0.396 V step | Largest change in a held residue |
+|---|---|---|---|
+| 7 | 3198 | 0.3939 V | reference |
+| 20 | 2470 | 0.3939 V | 0.8 mV (a tested period's preset step) |
+| 40 | 2205 | 0.3943 V | 2.1 mV |
+
+At 20 the converted samples agree to 0.1 mV (0.01 % of full scale) and the run took 23 % less time on the
+same loaded machine; at 40 the samples move by 0.4 mV, so we stopped at 20. Trapezoidal integration at the
+default trtol took 19 % fewer points but moved a tested residue by 2.4 mV.
