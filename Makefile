@@ -57,7 +57,7 @@ $(SPICEINIT):
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $@
 	echo "set num_threads=1" >> $@
 
-.PHONY: switch-ron comparator-decision sense-threshold sense-preamp-threshold sense-preamp sense-offset ota-gain ota-gain-cm bias-code subdac-wait booster-pm cm-code-step
+.PHONY: feedthrough-dummies settling-codes switch-ron comparator-decision sense-threshold sense-preamp-threshold sense-preamp sense-offset ota-gain ota-gain-cm bias-code subdac-wait booster-pm cm-code-step
 
 define block_bench
 	sed 's|\.\./spice/|$(CURDIR)/spice/|g' bench/$(1).sp > $(REVIEW_DIR)/$(1).sp
@@ -187,3 +187,32 @@ logic-figures:
 	@$(VVP) -n $(RTL_DIR)/reset_figure.vvp > $(RTL_DIR)/reset_figure.log 2>&1
 	@tail -n 1 $(RTL_DIR)/reset_figure.log | grep -q '^[0-9]* passed, [0-9]* failed$$'
 	@echo "reset_unknowns = $$(grep -c '^unknown output' $(RTL_DIR)/reset_figure.log)"
+
+# Feedthrough of the 10-bit mode at tt, with the cross dummies and with them removed from a copy of the cells
+FT_DUMMY_DIR := build/feedthrough_dummies
+
+feedthrough-dummies:
+	@for variant in with without; do \
+	  dir=$(FT_DUMMY_DIR)/$$variant; rm -rf $$dir; mkdir -p $$dir/spice $$dir/bench; \
+	  cp spice/*.sp $$dir/spice/; cp bench/feedthrough_10b.sp bench/nextstage.sp bench/feedthrough_10b_stimulus.inc $$dir/bench/; \
+	  if [ $$variant = without ]; then sed -i '/^XD[RS][PN] /d' $$dir/spice/inputs.sp; fi; \
+	  sed -i 's|\$$ROOT|$(CURDIR)|g' $$dir/spice/lazmdac.sp; \
+	  sed -i '1a .lib cornerMOSlv.lib mos_tt\n.lib cornerCAP.lib cap_typ\n.temp 27\n.option method=gear reltol=1e-3 trtol=20' $$dir/bench/feedthrough_10b.sp; \
+	  cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $$dir/bench/; echo "set num_threads=1" >> $$dir/bench/.spiceinit; \
+	  (cd $$dir/bench && PDK=ihp-sg13g2 ngspice -b feedthrough_10b.sp > feedthrough_10b.log 2>&1 && \
+	    SIGNOFF_DIR=. SIGNOFF_VDD=1.2 PYTHONPATH=$(CURDIR) $(PYTHON) -m measure.feedthrough_post feedthrough_10b > figures.txt) & \
+	done; wait
+	@for variant in with without; do \
+	  test -s $(FT_DUMMY_DIR)/$$variant/bench/figures.txt || { echo "feedthrough-dummies: the $$variant run failed"; exit 1; }; \
+	  sed "s/^/$$variant dummies: /" $(FT_DUMMY_DIR)/$$variant/bench/figures.txt; \
+	done
+
+# Residue error at mid-phi2 and at the end of phi2 around the boundary and margin codes (short stage deck)
+SETTLING_CORNERS := tt ss_cold ff_cold ss_hot
+
+settling-codes:
+	@for corner in $(SETTLING_CORNERS); do \
+	  mkdir -p build/settling/$$corner; \
+	  $(PYTHON) -m measure.settling --corner $$corner > build/settling/$$corner/table.txt || exit 1; \
+	  grep '_tail_mv' build/settling/$$corner/table.txt | sed "s/^/$$corner: /"; \
+	done

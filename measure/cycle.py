@@ -60,10 +60,10 @@ def logic_wave(tick, periods, value):
     return points
 
 
-def deck(corner, mode, codes, wake, inputs):
+def deck(corner, mode, codes, wake, inputs, periods=None):
     process, cap, vdd, temp = CORNERS[corner]
     tick = TICK[mode]
-    periods = schedule(codes, wake, inputs)
+    periods = periods or schedule(codes, wake, inputs)
     start = lambda number: (START + 4 * number) * tick
 
     lines = [f"lazmdac short stage deck: {mode} mode, codes {codes}, {corner}",

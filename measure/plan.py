@@ -35,8 +35,8 @@ WAKE_CLOCKS = 16
 TEST_CLOCKS = 8
 SEARCH_STEPS = 5
 SINE_HZ = 19e6
-FEEDTHROUGH_SAMPLES = 12
-FEEDTHROUGH_WAKE = 12               # bias and CMFB settle before the samples that count
+FEEDTHROUGH_SAMPLES = 8
+FEEDTHROUGH_WAKE = 10               # bias and CMFB settle before the samples that count
 LOGIC_DELAY = 0.22e-9               # clock edge to a logic output at the drivers, as the logic link gives it
 SEARCH_RUN_PERIODS = 60             # the product search is over by period 57
 
