@@ -29,6 +29,33 @@ DECKS = ["switch_ron", "comparator_decision", "sense_threshold", "ota_gain", "bi
          "core_stability", "subdac_wait"]
 
 
+# figures of each bench that the table shows; a figure printed more than once shows its range
+SHOWN = {
+    "switch_ron": ["ron_max_ohm"],
+    "comparator_decision": ["threshold_mv", "decision_ns", "kickback_mv"],
+    "sense_threshold": ["threshold_mv", "threshold_worst_mv", "threshold_error_mv"],
+    "ota_gain": ["a0_low_db", "a0_high_db", "vds_margin_mv"],
+    "bias_code": ["step_ratio", "mode_ratio_code0", "mode_ratio_code15", "idd_pd_na"],
+    "stability": ["pm_diff_deg", "pm_cm_deg"],
+    "core_stability": ["pm_diff_deg"],
+    "booster": ["pm_min_deg"],
+}
+
+
+def shown(name, figures):
+    """name = value, or name = low to high, for the figures that the table keeps."""
+    values = {}
+    for key, value in figures:
+        if name in SHOWN and key not in SHOWN[name]:
+            continue
+        values.setdefault(key, []).append(float(value))
+    parts = []
+    for key, found in values.items():
+        low, high = min(found), max(found)
+        parts.append(f"{key} = {low:.4g}" if low == high else f"{key} = {low:.4g} to {high:.4g}")
+    return "; ".join(parts)
+
+
 def corner_deck(text, process, cap, vdd, temp):
     text = re.sub(r"^\.lib cornerMOSlv\.lib mos_\w+", f".lib cornerMOSlv.lib mos_{process}", text, flags=re.M)
     text = re.sub(r"^\.lib cornerCAP\.lib cap_\w+", f".lib cornerCAP.lib cap_{cap}", text, flags=re.M)
@@ -139,7 +166,7 @@ def main():
     print("|---|---|---|")
     status = 0
     for label, name, failed, figures in results:
-        text = failed or "; ".join(f"{key} = {value}" for key, value in figures)
+        text = failed or shown(name, figures)
         print(f"| {label} | {name} | {text} |")
         status |= bool(failed)
     return status
