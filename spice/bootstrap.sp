@@ -35,9 +35,4 @@ XMin in gate bottom vss sg13_lv_nmos w=2u l=0.13u ng=1
 * GATE RELEASE
 XMrelease gate pass bottom vss sg13_lv_nmos w=1u l=0.13u ng=1
 
-* WIRE LOADS
-XCwtop top vss cparasitic c=2f
-XCwbottom bottom vss cparasitic c=8f $ includes the bottom plate to substrate
-XCwgate gate vss cparasitic c=3f
-
 .ends bootstrap
