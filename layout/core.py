@@ -96,35 +96,41 @@ def mos(layout, device):
     """One PCell transistor, gates joined by a poly bar below the channel and brought to Metal1."""
     kind = "pmos" if "pmos" in device["model"] else "nmos"
     params = device["params"]
-    width, length, fingers = microns(params["w"]), microns(params["l"]), int(params.get("ng", "1"))
-    pcell = layout.create_cell(kind, "SG13_dev", {"model": device["model"], "w": params["w"], "l": params["l"], "ng": str(fingers)})
-    strips = sorted({(box.left, box.right, box.top) for box in _boxes(pcell, "m1")})
-    gates = sorted({(box.left, box.right, box.bottom) for box in _boxes(pcell, "poly")})
-    cell = layout.create_cell("%s_%s_%s_%d" % (kind, params["w"], params["l"], fingers))
-    cell.insert(db.DCellInstArray(pcell.cell_index(), db.DTrans(0, 0)))
-    pen = Pen(cell)
+    length, fingers = microns(params["l"]), int(params.get("ng", "1"))
+    name = "%s_%s_%s_%d" % (kind, params["w"], params["l"], fingers)
+    cell = layout.cell(name)
+    if cell is None:
+        pcell = layout.create_cell(kind, "SG13_dev", {"model": device["model"], "w": params["w"], "l": params["l"], "ng": str(fingers)})
+        strips = sorted({(box.left, box.right, box.top) for box in _boxes(pcell, "m1")})
+        gates = sorted({(box.left, box.right, box.bottom) for box in _boxes(pcell, "poly")})
+        cell = layout.create_cell(name)
+        cell.insert(db.DCellInstArray(pcell.cell_index(), db.DTrans(0, 0)))
+        pen = Pen(cell)
+
+        # GATE BAR
+        first, last = gates[0][0] + length / 2, gates[-1][0] + length / 2
+        pen.box("poly", first - 0.15, -0.5, last + 0.15, -0.12)
+        pen.box("m1", first - 0.14, -0.55, last + 0.14, -0.2)
+        for left, right, bottom in gates:
+            pen.box("poly", left, -0.2, right, bottom + 0.01)  # a narrow device's gate stops short of the bar
+            pen.square("cont", left + length / 2, -0.35, 0.16)
+        pen.square("via1", first, -0.36, 0.19)
+        pen.box("m2", first - 0.1, -0.53, first + 0.1, -0.2)
+
+        # SOURCE AND DRAIN STRIPS
+        for left, right, top in strips:
+            middle = (left + right) / 2
+            pen.box("m1", middle - 0.105, top - 0.3, middle + 0.105, top + 0.3)
+            pen.square("via1", middle, top + 0.145, 0.19)
+            pen.box("m2", middle - 0.1, top - 0.005, middle + 0.1, top + 0.3)
+        SHAPES[name] = ([((left + right) / 2, top + 0.3) for left, right, top in strips], first, strips[-1][1] + 0.07)
     drain, gate, source, _ = device["nets"]
+    strips, first, width = SHAPES[name]
+    up = [(x, y, source if index % 2 == 0 else drain) for index, (x, y) in enumerate(strips)]
+    return Item(cell, width, max(y for _, y in strips), up, [(first, -0.53, gate)], well=kind)
 
-    # GATE BAR
-    first, last = gates[0][0] + length / 2, gates[-1][0] + length / 2
-    pen.box("poly", first - 0.15, -0.5, last + 0.15, -0.12)
-    pen.box("m1", first - 0.14, -0.55, last + 0.14, -0.2)
-    for left, right, bottom in gates:
-        pen.box("poly", left, -0.2, right, bottom + 0.01)  # a narrow device's gate stops short of the bar
-        pen.square("cont", left + length / 2, -0.35, 0.16)
-    pen.square("via1", first, -0.36, 0.19)
-    pen.box("m2", first - 0.1, -0.53, first + 0.1, -0.2)
 
-    # SOURCE AND DRAIN STRIPS
-    up = []
-    for index, (left, right, top) in enumerate(strips):
-        middle = (left + right) / 2
-        pen.box("m1", middle - 0.105, top - 0.3, middle + 0.105, top + 0.3)
-        pen.square("via1", middle, top + 0.145, 0.19)
-        pen.box("m2", middle - 0.1, top - 0.005, middle + 0.1, top + 0.3)
-        up.append((middle, top + 0.3, source if index % 2 == 0 else drain))
-    height = max(top for _, _, top in strips) + 0.3
-    return Item(cell, strips[-1][1] + 0.07, height, up, [(first, -0.53, gate)], well=kind)
+SHAPES = {}
 
 
 def _boxes(cell, layer):
@@ -134,7 +140,10 @@ def _boxes(cell, layer):
 
 def tap(layout, net, kind, height=1.0):
     """A substrate or well tie: one contacted strip of active, 0.5 um wide."""
-    cell = layout.create_cell("%s_%s_%g" % (kind, net, height))
+    cell = layout.cell("%s_%g" % (kind, height))
+    if cell is not None:
+        return Item(cell, 0.5, height + 0.3, [(0.25, height + 0.3, net)], well=kind, implant=False)
+    cell = layout.create_cell("%s_%g" % (kind, height))
     pen = Pen(cell)
     pen.box("activ", 0, 0, 0.5, height)
     pen.box("m1", 0.09, 0, 0.41, height + 0.3)
@@ -151,12 +160,16 @@ def mim(layout, device):
     """A cap_cmim with both plates brought up to Metal2 at its top edge. Its Metal5 margin starts at the item's edge."""
     params = device["params"]
     size = microns(params["w"])
-    pcell = layout.create_cell("cmim", "SG13_dev", {"model": "cap_cmim", "w": params["w"], "l": params["l"]})
-    cell = layout.create_cell("cmim_%s_%s" % (params["w"], params["l"]))
-    cell.insert(db.DCellInstArray(pcell.cell_index(), db.DTrans(db.DVector(0.6, 0.6))))
-    pen = Pen(cell)
     plus, minus = device["nets"]
     edge = size + 0.6
+    name = "cmim_%s_%s" % (params["w"], params["l"])
+    cell = layout.cell(name)
+    if cell is not None:
+        return Item(cell, size + 1.2, edge + 3.6, [(2.2, edge + 3.6, plus), (edge + 0.35, edge + 3.6, minus)], implant=False)
+    pcell = layout.create_cell("cmim", "SG13_dev", {"model": "cap_cmim", "w": params["w"], "l": params["l"]})
+    cell = layout.create_cell(name)
+    cell.insert(db.DCellInstArray(pcell.cell_index(), db.DTrans(db.DVector(0.6, 0.6))))
+    pen = Pen(cell)
 
     # TOP PLATE UP THROUGH A METAL5 ISLAND
     pen.box("tm1", 0.875, edge - 2.0, 2.6, edge + 3.4)
@@ -205,8 +218,13 @@ class Block:
             if well == "pmos":
                 height = max(item.height for item in items)
                 pen.box("nwell", -WELL_MARGIN - 0.2, y - 0.6, x - GAP + WELL_MARGIN + 0.2, y + height + 0.1)
-                implanted = [(x0, item) for x0, item in placed if item.implant]
-                pen.box("psd", implanted[0][0] - 0.3, y - 0.3, implanted[-1][0] + implanted[-1][1].width + 0.3, y + height)
+                run = []
+                for x0, item in placed + [(None, None)]:
+                    if item is not None and item.implant:
+                        run.append((x0, item))
+                    elif run:
+                        pen.box("psd", run[0][0] - 0.3, y - 0.3, run[-1][0] + run[-1][1].width + 0.3, y + height)
+                        run = []
 
             # GATE CHANNEL
             tracks = {net: base + ROW_GAP / 2 + index * TRACK for index, net in enumerate(down_nets)}
@@ -234,7 +252,7 @@ class Block:
             for ty in rows_of[net]:
                 xs = [cx for n, cx, cy in channels if n == net and cy == ty]
                 end = spines.get(net, max(xs))
-                pen.box("m3", min(xs) - 0.2, ty - TRACK_WIDTH / 2, max(end, max(xs)) + 0.2, ty + TRACK_WIDTH / 2)
+                pen.box("m3", min(xs) - 0.2, ty - TRACK_WIDTH / 2, max(end, max(xs), min(xs) + 0.2) + 0.2, ty + TRACK_WIDTH / 2)
                 for cx in xs:
                     pen.square("via2", cx, ty, 0.19)
                 if net in spines:
@@ -242,7 +260,7 @@ class Block:
         self.spines = {}
         for net, sx in spines.items():
             ys = sorted(rows_of[net])
-            high = y if pins_on_top and net in self.ports else ys[-1] + 0.15
+            high = y if pins_on_top and net in self.ports else max(ys[-1] + 0.15, ys[0] + 0.45)
             pen.box("m4", sx - SPINE_WIDTH / 2, ys[0] - 0.15, sx + SPINE_WIDTH / 2, high)
             self.spines[net] = (sx, ys[0], high)
         self.width = right + 1.0 + len(spined) * SPINE
@@ -285,6 +303,99 @@ def bootstrap(layout, circuits):
     return block.draw(pins_on_top=True)
 
 
+# CORE
+def flatten(circuits, name):
+    """The core's devices one level down, with the nets of each block renamed into the core."""
+    devices = {}
+    for instance, device in circuits[name]["devices"].items():
+        if device["model"] not in circuits or device["model"] == "bootstrap":
+            devices[instance] = device
+            continue
+        inner = circuits[device["model"]]
+        nets = dict(zip(inner["ports"], device["nets"]))
+        for child, part in inner["devices"].items():
+            renamed = [nets.get(net, "%s_%s" % (instance.lower(), net)) for net in part["nets"]]
+            devices["%s.%s" % (instance, child)] = dict(part, nets=renamed)
+    return devices
+
+
+def pieces(device, count):
+    """A device drawn as count equal parallel parts, which LVS merges again."""
+    params = device["params"]
+    fingers = int(params.get("ng", "1"))
+    assert fingers % count == 0
+    part = dict(params, w="%gu" % (microns(params["w"]) / count), ng=str(fingers // count))
+    return [dict(device, params=part) for _ in range(count)]
+
+
+def with_taps(layout, items, kind, net, every=12.0):
+    """A tie at the start of the row, and before any item that would end more than every um past the last."""
+    row, run = [], every
+    for item in items:
+        if run + item.width > every:
+            row.append(tap(layout, net, kind))
+            run = 0.0
+        row.append(item)
+        run += item.width + GAP
+    row.append(tap(layout, net, kind))
+    return row
+
+
+def core(layout, circuits, boot):
+    devices = flatten(circuits, "core")
+    block = Block(layout, "core", circuits["core"]["ports"])
+    mos_of = lambda name: mos(layout, devices[name])
+    boot_of = block_item(boot)
+
+    # OTA PMOS
+    ota = lambda names: ["XOTA." + name for name in names]
+    left = ota(["XPS1", "XPC1", "XPG1", "XBM1", "XBD1"])
+    right = ota(["XPS2", "XPC2", "XPG2", "XBM2", "XBD2"])
+    items = [mos_of(name) for name in left]
+    items += [mos(layout, part) for part in pieces(devices["XOTA.XM7"], 2) + pieces(devices["XOTA.XM5"], 2)]
+    items.append(mos_of("XOTA.XPBD"))
+    items += [mos(layout, part) for part in pieces(devices["XOTA.XM6"], 2) + pieces(devices["XOTA.XM8"], 2)]
+    items += [mos_of(name) for name in reversed(right)]
+    block.row(with_taps(layout, items, "ntap", "vdd"), well="pmos")
+
+    # OTA NMOS
+    # The input pair is interdigitated ABBA BAAB between the halves of the tail.
+    left = ota(["XPBS", "XPBC", "XPM1", "XPD1", "XPK1", "XBS1", "XBC1", "XBG1"])
+    right = ota(["XPM2", "XPD2", "XPK2", "XBS2", "XBC2", "XBG2"])
+    tail = pieces(devices["XOTA.XMT"], 4)
+    one, two = pieces(devices["XOTA.XM1"], 4), pieces(devices["XOTA.XM2"], 4)
+    pair = [one[0], two[0], two[1], one[1], two[2], one[2], one[3], two[3]]
+    items = [mos_of(name) for name in left] + [mos(layout, part) for part in pieces(devices["XOTA.XM3"], 2)]
+    items += [mos(layout, part) for part in tail[:2] + pair + tail[2:]]
+    items += [mos(layout, part) for part in pieces(devices["XOTA.XM4"], 2)]
+    items += [mos_of(name) for name in reversed(right)]
+    block.row(with_taps(layout, items, "ptap", "vss"))
+
+    # CAPACITORS
+    # Each side's Cs and Cf units in S F F S order between dummies whose plates are both on vss.
+    dummy = dict(devices["XMD.XCS1P"], nets=["vss", "vss"])
+    array = lambda side: [dummy] + [devices["XMD.XC%s%s" % (unit, side)] for unit in ("S1", "F1", "F2", "S2")] + [dummy]
+    caps = array("P") + array("N")[::-1] + [devices["XCM.XCSP"], devices["XCM.XCSN"], devices["XDCM"]]
+    block.row([mim(layout, cap) for cap in caps])
+
+    # SWITCHES
+    nmos_p = ["XIN.XMRP", "XIN.XMSP", "XIN.XDRN", "XIN.XDSN", "XMD.XMCP", "XMD.XMTP", "XMD.XMFP", "XMD.XMSP",
+              "XMD.XMPP", "XMD.XMDNP", "XMD.XMDZP", "XCM.XR1N", "XCM.XS1N", "XCM.XI1N"]
+    nmos_n = ["XIN.XMRN", "XIN.XMSN", "XIN.XDRP", "XIN.XDSP", "XMD.XMCN", "XMD.XMTN", "XMD.XMFN", "XMD.XMSN",
+              "XMD.XMQN", "XMD.XMDPN", "XMD.XMDZN", "XCM.XR2N", "XCM.XS2N", "XCM.XI2N"]
+    block.row(with_taps(layout, [mos_of(name) for name in nmos_p + nmos_n[::-1]], "ptap", "vss"))
+    pmos_p = ["XMD.XMDPP", "XMD.XMQP", "XCM.XR1P", "XCM.XS1P", "XCM.XI1P"]
+    pmos_n = ["XMD.XMDNN", "XMD.XMPN", "XCM.XR2P", "XCM.XS2P", "XCM.XI2P"]
+    block.row(with_taps(layout, [mos_of(name) for name in pmos_p + pmos_n[::-1]], "ntap", "vdd"), well="pmos")
+
+    # BOOTSTRAPS
+    boots = ["XIN.XGRP", "XIN.XGSP", "XMD.XGCP", "XMD.XGDNP", "XMD.XGT", "XMD.XGF",
+             "XMD.XGS", "XMD.XGDZ", "XMD.XGDPN", "XMD.XGCN", "XIN.XGSN", "XIN.XGRN"]
+    block.row([boot_of(devices[name]["nets"]) for name in boots])
+    assert set(boots) == {name for name, device in devices.items() if device["model"] == "bootstrap"}
+    return block.draw()
+
+
 def main():
     os.makedirs(OUT, exist_ok=True)
     layout = db.Layout()
@@ -292,7 +403,9 @@ def main():
     layout.dbu = 0.001
     circuits = read_subcircuits(os.path.join(ROOT, "spice", "core.sp"))
     boot = bootstrap(layout, circuits)
-    layout.write(os.path.join(OUT, "bootstrap.gds"))
+    boot.cell.write(os.path.join(OUT, "bootstrap.gds"))
+    whole = core(layout, circuits, boot)
+    whole.cell.write(os.path.join(OUT, "core.gds"))
 
 
 main()

@@ -26,10 +26,4 @@ XS1N vcmfb ph2 botp vss sg13_lv_nmos w=0.3u l=0.13u
 XS1P vcmfb ph2_b botp vdd sg13_lv_pmos w=0.6u l=0.13u
 XS2N vcmfb ph2 botn vss sg13_lv_nmos w=0.3u l=0.13u
 XS2P vcmfb ph2_b botn vdd sg13_lv_pmos w=0.6u l=0.13u
-
-* WIRE LOADS
-XWF vcmfb vss cparasitic c=5f  $ runs to the four load gates
-XWBP botp vss cparasitic c=1f
-XWBN botn vss cparasitic c=1f
-
 .ends cmfb

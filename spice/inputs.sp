@@ -19,10 +19,4 @@ XDRP inp_res vss samp_n vss sg13_lv_nmos w=4u l=0.13u  $ copy of XMRP
 XDRN inn_res vss samp_p vss sg13_lv_nmos w=4u l=0.13u  $ copy of XMRN
 XDSP inp_sen vss samp_n vss sg13_lv_nmos w=4u l=0.13u  $ copy of XMSP
 XDSN inn_sen vss samp_p vss sg13_lv_nmos w=4u l=0.13u  $ copy of XMSN
-
-* WIRE LOADS
-XWRP inp_res vss cparasitic c=8f  $ input lines past both halves
-XWRN inn_res vss cparasitic c=8f
-XWSP inp_sen vss cparasitic c=8f
-XWSN inn_sen vss cparasitic c=8f
 .ends inputs

@@ -56,14 +56,4 @@ XMDPN vrefn gdpn samp_n vss sg13_lv_nmos w=4u l=0.13u
 XGDZ vcm gdz dacz vdd vss bootstrap
 XMDZP vcm gdz samp_p vss sg13_lv_nmos w=4u l=0.13u
 XMDZN vcm gdz samp_n vss sg13_lv_nmos w=4u l=0.13u
-
-* WIRE LOADS
-XWSP sum_p vss cparasitic c=4f  $ summing nodes kept short
-XWSN sum_n vss cparasitic c=4f
-XWBP samp_p vss cparasitic c=10f  $ bottom plates, switches and comparator inputs
-XWBN samp_n vss cparasitic c=10f
-XWFP cfb_p vss cparasitic c=4f
-XWFN cfb_n vss cparasitic c=4f
-XWOP outp vss cparasitic c=12f  $ output to the next stage
-XWON outn vss cparasitic c=12f
 .ends mdac
