@@ -87,9 +87,9 @@ class Pen:
 class Item:
     """A placed thing in a row: width, height, and its pins as (x, y, net) where Metal2 leaves it."""
 
-    def __init__(self, cell, width, height, up, down=(), well=None, implant=True):
+    def __init__(self, cell, width, height, up, down=(), well=None, implant=True, m4=()):
         self.cell, self.width, self.height = cell, width, height
-        self.up, self.down, self.well, self.implant = list(up), list(down), well, implant
+        self.up, self.down, self.well, self.implant, self.m4 = list(up), list(down), well, implant, list(m4)
 
 
 def mos(layout, device):
@@ -165,7 +165,8 @@ def mim(layout, device):
     name = "cmim_%s_%s" % (params["w"], params["l"])
     cell = layout.cell(name)
     if cell is not None:
-        return Item(cell, size + 1.2, edge + 3.6, [(2.2, edge + 3.6, plus), (edge + 0.35, edge + 3.6, minus)], implant=False)
+        return Item(cell, size + 1.2, edge + 3.6, [(2.2, edge + 3.6, plus), (edge + 0.35, edge + 3.6, minus)],
+                    implant=False, m4=[(2.0, 2.4), (edge + 0.15, edge + 0.55)])
     pcell = layout.create_cell("cmim", "SG13_dev", {"model": "cap_cmim", "w": params["w"], "l": params["l"]})
     cell = layout.create_cell(name)
     cell.insert(db.DCellInstArray(pcell.cell_index(), db.DTrans(db.DVector(0.6, 0.6))))
@@ -181,97 +182,130 @@ def mim(layout, device):
     # BOTTOM PLATE FROM ITS METAL5 MARGIN
     pen.via(2, 5, edge + 0.35, edge + 0.35)
     pen.box("m2", edge + 0.25, edge + 0.2, edge + 0.45, edge + 3.6)
-    return Item(cell, size + 1.2, edge + 3.6, [(2.2, edge + 3.6, plus), (edge + 0.35, edge + 3.6, minus)], implant=False)
+    return mim(layout, device)
 
 
 # BLOCKS
 class Block:
-    """Rows of items, each with a Metal3 channel above for its pins and one below for its gates. Nets that
-    meet in more than one channel, and the ports, are joined on Metal4 spines at the right."""
+    """Rows of items, each with a Metal3 channel below for its gates and one above for its other pins. A net met
+    in more than one channel, or a port, is joined on a Metal4 spine near the middle of its pins, which
+    crosses only rows free of Metal4 there."""
 
     def __init__(self, layout, name, ports):
         self.layout, self.cell, self.ports = layout, layout.create_cell(name), ports
         self.pen = Pen(self.cell)
         self.rows = []
 
-    def row(self, items, well=None, wells=None):
-        self.rows.append((items, well, wells))
+    def row(self, items, well=None):
+        self.rows.append((items, well))
 
     def draw(self, pins_on_top=False):
-        pen, channels, y = self.pen, [], 0.0
-        right = 0.0
-        for items, well, wells in self.rows:
-            down_nets = _ordered(net for item in items for _, _, net in item.down)
-            up_nets = _ordered(net for item in items for _, _, net in item.up)
-            base = y + ROW_GAP
-            y = base + len(down_nets) * TRACK + ROW_GAP + 0.6
-            row_bottom = y
+        pen = self.pen
+
+        # PLACEMENT ALONG EACH ROW
+        pins, blocked, rows = [], [], []
+        for number, (items, well) in enumerate(self.rows):
             x, placed = 0.0, []
             for item in items:
-                self.cell.insert(db.DCellInstArray(item.cell.cell_index(), db.DTrans(db.DVector(snap(x), snap(y)))))
                 placed.append((x, item))
+                pins += [(net, x + px, 2 * number, item, px, py) for px, py, net in item.down]
+                pins += [(net, x + px, 2 * number + 1, item, px, py) for px, py, net in item.up]
+                blocked += [(number, x + low, x + high) for low, high in item.m4]
                 x += item.width + GAP
-            right = max(right, x)
-            top = y + max(item.height for item in items)
+            rows.append((placed, well, x - GAP))
+        last = 2 * len(self.rows)
 
-            # WELLS AND IMPLANT
+        # SPINES
+        nets = _ordered(pin[0] for pin in pins)
+        channels_of = {net: sorted({pin[2] for pin in pins if pin[0] == net}) for net in nets}
+        spines = {}
+        for net in nets:
+            chosen = channels_of[net]
+            if len(chosen) < 2 and net not in self.ports:
+                continue
+            low, high = chosen[0], last if pins_on_top and net in self.ports else chosen[-1]
+            xs = sorted(pin[1] for pin in pins if pin[0] == net)
+            middle = xs[len(xs) // 2]
+            for step in range(4000):
+                sx = snap(middle + (step + 1) // 2 * 0.05 * (1 if step % 2 else -1))
+                crossed = [(a, b) for r, a, b in blocked if low <= 2 * r and 2 * r + 1 <= high]
+                if any(a - 0.45 < sx < b + 0.45 for a, b in crossed):
+                    continue
+                if any(abs(sx - other) < 0.6 and lo <= high and low <= hi for other, lo, hi in spines.values()):
+                    continue
+                break
+            spines[net] = (sx, low, high)
+
+        # TRACKS, PACKED BY LEFT EDGE
+        tracks, counts = {}, [0] * last
+        for channel in range(last):
+            spans = []
+            for net in nets:
+                xs = [pin[1] for pin in pins if pin[0] == net and pin[2] == channel]
+                if not xs:
+                    continue
+                if net in spines:
+                    xs.append(spines[net][0])
+                spans.append((min(xs) - 0.2, max(max(xs) + 0.2, min(xs) + 0.4), net))
+            ends = []
+            for left, right, net in sorted(spans):
+                index = next((k for k, end in enumerate(ends) if end + 0.5 <= left), len(ends))
+                ends[index:index + 1] = [right]
+                tracks[net, channel] = (index, left, right)
+            counts[channel] = len(ends)
+
+        # HEIGHTS
+        y, track_y, row_y = 0.0, {}, []
+        for number, (placed, well, right) in enumerate(rows):
+            track_y[2 * number] = y + ROW_GAP + ROW_GAP / 2
+            y += ROW_GAP + counts[2 * number] * TRACK + ROW_GAP + 0.6
+            row_y.append(y)
+            y += max(item.height for _, item in placed) + ROW_GAP
+            track_y[2 * number + 1] = y + ROW_GAP / 2
+            y += counts[2 * number + 1] * TRACK + ROW_GAP
+        self.top = y
+
+        # ROWS, WELLS AND IMPLANT
+        for (placed, well, right), ry in zip(rows, row_y):
+            for x0, item in placed:
+                self.cell.insert(db.DCellInstArray(item.cell.cell_index(), db.DTrans(db.DVector(snap(x0), snap(ry)))))
             if well == "pmos":
-                height = max(item.height for item in items)
-                pen.box("nwell", -WELL_MARGIN - 0.2, y - 0.6, x - GAP + WELL_MARGIN + 0.2, y + height + 0.1)
+                height = max(item.height for _, item in placed)
+                pen.box("nwell", -WELL_MARGIN - 0.2, ry - 0.6, right + WELL_MARGIN + 0.2, ry + height + 0.1)
                 run = []
                 for x0, item in placed + [(None, None)]:
                     if item is not None and item.implant:
                         run.append((x0, item))
                     elif run:
-                        pen.box("psd", run[0][0] - 0.3, y - 0.3, run[-1][0] + run[-1][1].width + 0.3, y + height)
+                        pen.box("psd", run[0][0] - 0.3, ry - 0.3, run[-1][0] + run[-1][1].width + 0.3, ry + height)
                         run = []
 
-            # GATE CHANNEL
-            tracks = {net: base + ROW_GAP / 2 + index * TRACK for index, net in enumerate(down_nets)}
-            for x0, item in placed:
-                for px, py, net in item.down:
-                    pen.box("m2", x0 + px - 0.1, tracks[net] - 0.15, x0 + px + 0.1, y + py + 0.01)
-                    channels.append((net, x0 + px, tracks[net]))
+        # PINS TO TRACKS
+        level = lambda net, channel: track_y[channel] + tracks[net, channel][0] * TRACK
+        for net, x, channel, item, px, py in pins:
+            ty, pin_y = level(net, channel), row_y[channel // 2] + py
+            pen.box("m2", x - 0.1, min(ty - 0.15, pin_y - 0.01), x + 0.1, max(ty + 0.15, pin_y + 0.01))
+            pen.square("via2", x, ty, 0.19)
+        for (net, channel), (index, left, right) in tracks.items():
+            ty = level(net, channel)
+            pen.box("m3", left, ty - TRACK_WIDTH / 2, right, ty + TRACK_WIDTH / 2)
+            if net in spines:
+                pen.square("via3", spines[net][0], ty, 0.19)
 
-            # PIN CHANNEL
-            base = top + ROW_GAP
-            tracks = {net: base + ROW_GAP / 2 + index * TRACK for index, net in enumerate(up_nets)}
-            for x0, item in placed:
-                for px, py, net in item.up:
-                    pen.box("m2", x0 + px - 0.1, y + py - 0.01, x0 + px + 0.1, tracks[net] + 0.15)
-                    channels.append((net, x0 + px, tracks[net]))
-            y = base + len(up_nets) * TRACK + ROW_GAP
-        self.top = y
-
-        # TRACKS AND SPINES
-        nets = _ordered(net for net, _, _ in channels)
-        rows_of = {net: {ty for n, _, ty in channels if n == net} for net in nets}
-        spined = [net for net in nets if len(rows_of[net]) > 1 or net in self.ports]
-        spines = {net: right + 1.0 + index * SPINE for index, net in enumerate(spined)}
-        for net in nets:
-            for ty in rows_of[net]:
-                xs = [cx for n, cx, cy in channels if n == net and cy == ty]
-                end = spines.get(net, max(xs))
-                pen.box("m3", min(xs) - 0.2, ty - TRACK_WIDTH / 2, max(end, max(xs), min(xs) + 0.2) + 0.2, ty + TRACK_WIDTH / 2)
-                for cx in xs:
-                    pen.square("via2", cx, ty, 0.19)
-                if net in spines:
-                    pen.square("via3", spines[net], ty, 0.19)
+        # SPINES AND PORTS
         self.spines = {}
-        for net, sx in spines.items():
-            ys = sorted(rows_of[net])
-            high = y if pins_on_top and net in self.ports else max(ys[-1] + 0.15, ys[0] + 0.45)
-            pen.box("m4", sx - SPINE_WIDTH / 2, ys[0] - 0.15, sx + SPINE_WIDTH / 2, high)
-            self.spines[net] = (sx, ys[0], high)
-        self.width = right + 1.0 + len(spined) * SPINE
-
-        # PORTS
+        for net, (sx, low, high) in spines.items():
+            ys = [level(net, channel) for channel in channels_of[net]]
+            bottom, top = min(ys) - 0.15, y if high == last else max(max(ys) + 0.15, min(ys) + 0.45)
+            pen.box("m4", sx - SPINE_WIDTH / 2, bottom, sx + SPINE_WIDTH / 2, top)
+            self.spines[net] = (sx, bottom, top)
         for net in self.ports:
-            sx, low, high = self.spines[net]
+            sx, bottom, top = self.spines[net]
             if pins_on_top:
-                pen.via(2, 4, sx, high - 0.3)
-                pen.box("m2", sx - 0.1, high - 1.0, sx + 0.1, high)
-            pen.label("m4", sx, (low + high) / 2, net)
+                pen.via(2, 4, sx, top - 0.3)
+                pen.box("m2", sx - 0.1, top - 0.5, sx + 0.1, top)
+            pen.label("m4", sx, (bottom + top) / 2, net)
+        self.width = max([right for _, _, right in rows] + [sx + 0.5 for sx, _, _ in spines.values()])
         return self
 
 
@@ -286,7 +320,7 @@ def _ordered(nets):
 def block_item(block):
     up = [(block.spines[net][0], block.top, net) for net in block.ports]
     return lambda nets: Item(block.cell, block.width, block.top,
-                             [(x, y, nets[block.ports.index(net)]) for x, y, net in up], implant=False)
+                             [(x, y, nets[block.ports.index(net)]) for x, y, net in up], implant=False, m4=[(-0.5, block.width)])
 
 
 # BOOTSTRAP
@@ -347,19 +381,33 @@ def core(layout, circuits, boot):
     mos_of = lambda name: mos(layout, devices[name])
     boot_of = block_item(boot)
 
-    # OTA PMOS
-    ota = lambda names: ["XOTA." + name for name in names]
-    left = ota(["XPS1", "XPC1", "XPG1", "XBM1", "XBD1"])
-    right = ota(["XPS2", "XPC2", "XPG2", "XBM2", "XBD2"])
-    items = [mos_of(name) for name in left]
-    items += [mos(layout, part) for part in pieces(devices["XOTA.XM7"], 2) + pieces(devices["XOTA.XM5"], 2)]
-    items.append(mos_of("XOTA.XPBD"))
-    items += [mos(layout, part) for part in pieces(devices["XOTA.XM6"], 2) + pieces(devices["XOTA.XM8"], 2)]
-    items += [mos_of(name) for name in reversed(right)]
-    block.row(with_taps(layout, items, "ntap", "vdd"), well="pmos")
+    # BOOTSTRAPS
+    boots = ["XIN.XGRP", "XIN.XGSP", "XMD.XGCP", "XMD.XGDNP", "XMD.XGT", "XMD.XGF",
+             "XMD.XGS", "XMD.XGDZ", "XMD.XGDPN", "XMD.XGCN", "XIN.XGSN", "XIN.XGRN"]
+    block.row([boot_of(devices[name]["nets"]) for name in boots])
+
+    # SWITCHES
+    nmos_p = ["XIN.XMRP", "XIN.XMSP", "XIN.XDRN", "XIN.XDSN", "XMD.XMCP", "XMD.XMFP", "XMD.XMSP",
+              "XMD.XMPP", "XMD.XMDNP", "XMD.XMDZP", "XCM.XR1N", "XCM.XS1N", "XCM.XI1N"]
+    nmos_n = ["XIN.XMRN", "XIN.XMSN", "XIN.XDRP", "XIN.XDSP", "XMD.XMCN", "XMD.XMFN", "XMD.XMSN",
+              "XMD.XMQN", "XMD.XMDPN", "XMD.XMDZN", "XCM.XR2N", "XCM.XS2N", "XCM.XI2N"]
+    block.row(with_taps(layout, [mos_of(name) for name in nmos_p + nmos_n[::-1]], "ptap", "vss"))
+    pmos_p = ["XMD.XMDPP", "XMD.XMQP", "XCM.XR1P", "XCM.XS1P", "XCM.XI1P"]
+    pmos_n = ["XMD.XMDNN", "XMD.XMPN", "XCM.XR2P", "XCM.XS2P", "XCM.XI2P"]
+    block.row(with_taps(layout, [mos_of(name) for name in pmos_p + pmos_n[::-1]], "ntap", "vdd"), well="pmos")
+
+    # CAPACITORS
+    # Each side's Cs and Cf units in S F F S order between dummies whose plates are both on vss. The top-plate
+    # switches sit between the arrays, so the summing nodes stay in this row's channel and the amplifier's gates.
+    dummy = dict(devices["XMD.XCS1P"], nets=["vss", "vss"])
+    array = lambda side: [mim(layout, cap) for cap in [dummy] + [devices["XMD.XC%s%s" % (unit, side)] for unit in ("S1", "F1", "F2", "S2")] + [dummy]]
+    middle = [tap(layout, "vss", "ptap"), mos_of("XMD.XMTP"), mos_of("XMD.XMTN"), tap(layout, "vss", "ptap")]
+    others = [mim(layout, devices[name]) for name in ("XCM.XCSP", "XCM.XCSN", "XDCM")]
+    block.row(array("P") + middle + array("N")[::-1] + others)
 
     # OTA NMOS
     # The input pair is interdigitated ABBA BAAB between the halves of the tail.
+    ota = lambda names: ["XOTA." + name for name in names]
     left = ota(["XPBS", "XPBC", "XPM1", "XPD1", "XPK1", "XBS1", "XBC1", "XBG1"])
     right = ota(["XPM2", "XPD2", "XPK2", "XBS2", "XBC2", "XBG2"])
     tail = pieces(devices["XOTA.XMT"], 4)
@@ -371,27 +419,16 @@ def core(layout, circuits, boot):
     items += [mos_of(name) for name in reversed(right)]
     block.row(with_taps(layout, items, "ptap", "vss"))
 
-    # CAPACITORS
-    # Each side's Cs and Cf units in S F F S order between dummies whose plates are both on vss.
-    dummy = dict(devices["XMD.XCS1P"], nets=["vss", "vss"])
-    array = lambda side: [dummy] + [devices["XMD.XC%s%s" % (unit, side)] for unit in ("S1", "F1", "F2", "S2")] + [dummy]
-    caps = array("P") + array("N")[::-1] + [devices["XCM.XCSP"], devices["XCM.XCSN"], devices["XDCM"]]
-    block.row([mim(layout, cap) for cap in caps])
+    # OTA PMOS
+    left = ota(["XPS1", "XPC1", "XPG1", "XBM1", "XBD1"])
+    right = ota(["XPS2", "XPC2", "XPG2", "XBM2", "XBD2"])
+    items = [mos_of(name) for name in left]
+    items += [mos(layout, part) for part in pieces(devices["XOTA.XM7"], 2) + pieces(devices["XOTA.XM5"], 2)]
+    items.append(mos_of("XOTA.XPBD"))
+    items += [mos(layout, part) for part in pieces(devices["XOTA.XM6"], 2) + pieces(devices["XOTA.XM8"], 2)]
+    items += [mos_of(name) for name in reversed(right)]
+    block.row(with_taps(layout, items, "ntap", "vdd"), well="pmos")
 
-    # SWITCHES
-    nmos_p = ["XIN.XMRP", "XIN.XMSP", "XIN.XDRN", "XIN.XDSN", "XMD.XMCP", "XMD.XMTP", "XMD.XMFP", "XMD.XMSP",
-              "XMD.XMPP", "XMD.XMDNP", "XMD.XMDZP", "XCM.XR1N", "XCM.XS1N", "XCM.XI1N"]
-    nmos_n = ["XIN.XMRN", "XIN.XMSN", "XIN.XDRP", "XIN.XDSP", "XMD.XMCN", "XMD.XMTN", "XMD.XMFN", "XMD.XMSN",
-              "XMD.XMQN", "XMD.XMDPN", "XMD.XMDZN", "XCM.XR2N", "XCM.XS2N", "XCM.XI2N"]
-    block.row(with_taps(layout, [mos_of(name) for name in nmos_p + nmos_n[::-1]], "ptap", "vss"))
-    pmos_p = ["XMD.XMDPP", "XMD.XMQP", "XCM.XR1P", "XCM.XS1P", "XCM.XI1P"]
-    pmos_n = ["XMD.XMDNN", "XMD.XMPN", "XCM.XR2P", "XCM.XS2P", "XCM.XI2P"]
-    block.row(with_taps(layout, [mos_of(name) for name in pmos_p + pmos_n[::-1]], "ntap", "vdd"), well="pmos")
-
-    # BOOTSTRAPS
-    boots = ["XIN.XGRP", "XIN.XGSP", "XMD.XGCP", "XMD.XGDNP", "XMD.XGT", "XMD.XGF",
-             "XMD.XGS", "XMD.XGDZ", "XMD.XGDPN", "XMD.XGCN", "XIN.XGSN", "XIN.XGRN"]
-    block.row([boot_of(devices[name]["nets"]) for name in boots])
     assert set(boots) == {name for name, device in devices.items() if device["model"] == "bootstrap"}
     return block.draw()
 
