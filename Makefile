@@ -7,6 +7,7 @@ CORE    := signoff/core.toml
 BENCHES := stage feedthrough_10b feedthrough_8b bias_open search
 
 include mk/rtl.mk
+include mk/layout.mk
 
 .PHONY: all build stimulus stimulus-check stage test unit signoff pending clean logic-figures
 
