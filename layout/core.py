@@ -1,5 +1,4 @@
 import os
-import re
 
 import klayout.db as db
 
@@ -18,7 +17,7 @@ TRACK = 0.6        # Metal3 channel pitch
 TRACK_WIDTH = 0.3
 SPINE = 0.8        # Metal4 spine pitch
 SPINE_WIDTH = 0.3
-GAP = 0.8          # between items in a row
+GAP = 0.5          # between transistors and ties in a row
 ROW_GAP = 0.6      # from a row to its channels
 WELL_MARGIN = 0.31
 
@@ -191,28 +190,28 @@ class Block:
     in more than one channel, or a port, is joined on a Metal4 spine near the middle of its pins, which
     crosses only rows free of Metal4 there."""
 
-    def __init__(self, layout, name, ports):
-        self.layout, self.cell, self.ports = layout, layout.create_cell(name), ports
+    def __init__(self, layout, name, ports, quiet=()):
+        self.layout, self.cell, self.ports, self.quiet = layout, layout.create_cell(name), ports, list(quiet)
         self.pen = Pen(self.cell)
         self.rows = []
 
-    def row(self, items, well=None):
-        self.rows.append((items, well))
+    def row(self, items, well=None, gap=GAP):
+        self.rows.append((items, well, gap))
 
     def draw(self, pins_on_top=False):
         pen = self.pen
 
         # PLACEMENT ALONG EACH ROW
         pins, blocked, rows = [], [], []
-        for number, (items, well) in enumerate(self.rows):
+        for number, (items, well, gap) in enumerate(self.rows):
             x, placed = 0.0, []
             for item in items:
                 placed.append((x, item))
                 pins += [(net, x + px, 2 * number, item, px, py) for px, py, net in item.down]
                 pins += [(net, x + px, 2 * number + 1, item, px, py) for px, py, net in item.up]
                 blocked += [(number, x + low, x + high) for low, high in item.m4]
-                x += item.width + GAP
-            rows.append((placed, well, x - GAP))
+                x += item.width + gap
+            rows.append((placed, well, x - gap))
         last = 2 * len(self.rows)
 
         # SPINES
@@ -231,7 +230,9 @@ class Block:
                 crossed = [(a, b) for r, a, b in blocked if low <= 2 * r and 2 * r + 1 <= high]
                 if any(a - 0.45 < sx < b + 0.45 for a, b in crossed):
                     continue
-                if any(abs(sx - other) < 0.6 and lo <= high and low <= hi for other, lo, hi in spines.values()):
+                clear = 1.5 if net in self.quiet else 0.6
+                if any(abs(sx - other) < (1.5 if name in self.quiet else clear) and lo <= high and low <= hi
+                       for name, (other, lo, hi) in spines.items()):
                     continue
                 break
             spines[net] = (sx, low, high)
@@ -247,12 +248,18 @@ class Block:
                 if net in spines:
                     xs.append(spines[net][0])
                 spans.append((min(xs) - 0.2, max(max(xs) + 0.2, min(xs) + 0.4), net))
-            ends = []
-            for left, right, net in sorted(spans):
-                index = next((k for k, end in enumerate(ends) if end + 0.5 <= left), len(ends))
-                ends[index:index + 1] = [right]
+            # No net runs beside a quiet one: the neighbouring tracks stay empty along its span.
+            used = {}
+            spans.sort(key=lambda span: (span[2] not in self.quiet, span[0]))
+            for left, right, net in spans:
+                def free(k, both):
+                    return all(right + 0.5 <= a or b + 0.5 <= left for a, b, other in used.get(k, []) if both or other in self.quiet)
+                index = 0
+                while not (free(index, True) and all(free(k, net in self.quiet) for k in (index - 1, index + 1))):
+                    index += 1
+                used.setdefault(index, []).append((left, right, net))
                 tracks[net, channel] = (index, left, right)
-            counts[channel] = len(ends)
+            counts[channel] = max(used, default=-1) + 1
 
         # HEIGHTS
         y, track_y, row_y = 0.0, {}, []
@@ -327,10 +334,12 @@ def block_item(block):
 def bootstrap(layout, circuits):
     devices = circuits["bootstrap"]["devices"]
     block = Block(layout, "bootstrap", circuits["bootstrap"]["ports"])
-    nmos = ["XMd1n", "XMd2n", "XMh2n", "XMh1n", "XMp1n", "XMp2n", "XMpasshold", "XMrelease", "XMin", "XMbottom"]
+    logic = ["XMd1n", "XMd2n", "XMh2n", "XMh1n", "XMp1n"]
+    switch = ["XMp2n", "XMpasshold", "XMrelease", "XMin", "XMbottom"]
     pmos = ["XMd1p", "XMd2p", "XMh1p", "XMh2p", "XMp1p", "XMp2p"]
     boosted = ["XMtop", "XMpass"]  # body on top, in a well of its own
-    block.row([tap(layout, "vss", "ptap")] + [mos(layout, devices[name]) for name in nmos], well="nmos")
+    block.row([tap(layout, "vss", "ptap")] + [mos(layout, devices[name]) for name in logic])
+    block.row([tap(layout, "vss", "ptap")] + [mos(layout, devices[name]) for name in switch])
     block.row([tap(layout, "vdd", "ntap")] + [mos(layout, devices[name]) for name in pmos], well="pmos")
     block.row([tap(layout, "top", "ntap")] + [mos(layout, devices[name]) for name in boosted], well="pmos")
     block.row([mim(layout, devices["XCboost"])])
@@ -338,6 +347,10 @@ def bootstrap(layout, circuits):
 
 
 # CORE
+# Nets that no other net may run beside: the summing nodes, the sampling nodes and the input lines, so the
+# disconnected pair couples into both sides alike.
+QUIET = ["sum_p", "sum_n", "samp_p", "samp_n", "xmd_cfb_p", "xmd_cfb_n", "inp_res", "inn_res", "inp_sen", "inn_sen"]
+
 def flatten(circuits, name):
     """The core's devices one level down, with the nets of each block renamed into the core."""
     devices = {}
@@ -357,12 +370,12 @@ def pieces(device, count):
     """A device drawn as count equal parallel parts, which LVS merges again."""
     params = device["params"]
     fingers = int(params.get("ng", "1"))
-    assert fingers % count == 0
-    part = dict(params, w="%gu" % (microns(params["w"]) / count), ng=str(fingers // count))
+    assert fingers % count == 0 or fingers == 1
+    part = dict(params, w="%gu" % (microns(params["w"]) / count), ng=str(max(fingers // count, 1)))
     return [dict(device, params=part) for _ in range(count)]
 
 
-def with_taps(layout, items, kind, net, every=12.0):
+def with_taps(layout, items, kind, net, every=12.0, gap=GAP):
     """A tie at the start of the row, and before any item that would end more than every um past the last."""
     row, run = [], every
     for item in items:
@@ -370,21 +383,21 @@ def with_taps(layout, items, kind, net, every=12.0):
             row.append(tap(layout, net, kind))
             run = 0.0
         row.append(item)
-        run += item.width + GAP
+        run += item.width + gap
     row.append(tap(layout, net, kind))
     return row
 
 
 def core(layout, circuits, boot):
     devices = flatten(circuits, "core")
-    block = Block(layout, "core", circuits["core"]["ports"])
+    block = Block(layout, "core", circuits["core"]["ports"], quiet=QUIET)
     mos_of = lambda name: mos(layout, devices[name])
     boot_of = block_item(boot)
 
     # BOOTSTRAPS
     boots = ["XIN.XGRP", "XIN.XGSP", "XMD.XGCP", "XMD.XGDNP", "XMD.XGT", "XMD.XGF",
              "XMD.XGS", "XMD.XGDZ", "XMD.XGDPN", "XMD.XGCN", "XIN.XGSN", "XIN.XGRN"]
-    block.row([boot_of(devices[name]["nets"]) for name in boots])
+    block.row([boot_of(devices[name]["nets"]) for name in boots], gap=2.0)  # each boosted well is a net of its own
 
     # SWITCHES
     nmos_p = ["XIN.XMRP", "XIN.XMSP", "XIN.XDRN", "XIN.XDSN", "XMD.XMCP", "XMD.XMFP", "XMD.XMSP",
@@ -392,9 +405,15 @@ def core(layout, circuits, boot):
     nmos_n = ["XIN.XMRN", "XIN.XMSN", "XIN.XDRP", "XIN.XDSP", "XMD.XMCN", "XMD.XMFN", "XMD.XMSN",
               "XMD.XMQN", "XMD.XMDPN", "XMD.XMDZN", "XCM.XR2N", "XCM.XS2N", "XCM.XI2N"]
     block.row(with_taps(layout, [mos_of(name) for name in nmos_p + nmos_n[::-1]], "ptap", "vss"))
-    pmos_p = ["XMD.XMDPP", "XMD.XMQP", "XCM.XR1P", "XCM.XS1P", "XCM.XI1P"]
-    pmos_n = ["XMD.XMDNN", "XMD.XMPN", "XCM.XR2P", "XCM.XS2P", "XCM.XI2P"]
-    block.row(with_taps(layout, [mos_of(name) for name in pmos_p + pmos_n[::-1]], "ntap", "vdd"), well="pmos")
+    pmos_p = ["XMD.XMQP", "XCM.XR1P", "XCM.XS1P", "XCM.XI1P"]
+    pmos_n = ["XMD.XMPN", "XCM.XR2P", "XCM.XS2P", "XCM.XI2P"]
+    items = [mos(layout, part) for part in pieces(devices["XMD.XMDPP"], 2)] + [mos_of(name) for name in pmos_p]
+    items += [mos_of(name) for name in pmos_n[::-1]] + [mos(layout, part) for part in pieces(devices["XMD.XMDNN"], 2)]
+    block.row(with_taps(layout, items, "ntap", "vdd"), well="pmos")
+
+    # COMMON-MODE SENSE AND VCMI CAPACITORS
+    # Kept out of the Cs and Cf row, so that no output or CMFB plate runs beside a summing node.
+    block.row([mim(layout, devices[name]) for name in ("XCM.XCSP", "XCM.XCSN", "XDCM")], gap=0.8)
 
     # CAPACITORS
     # Each side's Cs and Cf units in S F F S order between dummies whose plates are both on vss. The top-plate
@@ -402,8 +421,7 @@ def core(layout, circuits, boot):
     dummy = dict(devices["XMD.XCS1P"], nets=["vss", "vss"])
     array = lambda side: [mim(layout, cap) for cap in [dummy] + [devices["XMD.XC%s%s" % (unit, side)] for unit in ("S1", "F1", "F2", "S2")] + [dummy]]
     middle = [tap(layout, "vss", "ptap"), mos_of("XMD.XMTP"), mos_of("XMD.XMTN"), tap(layout, "vss", "ptap")]
-    others = [mim(layout, devices[name]) for name in ("XCM.XCSP", "XCM.XCSN", "XDCM")]
-    block.row(array("P") + middle + array("N")[::-1] + others)
+    block.row(array("P") + middle + array("N")[::-1], gap=0.8)
 
     # OTA NMOS
     # The input pair is interdigitated ABBA BAAB between the halves of the tail.
