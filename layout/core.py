@@ -201,17 +201,18 @@ class Block:
     def draw(self, pins_on_top=False):
         pen = self.pen
 
-        # PLACEMENT ALONG EACH ROW
+        # PLACEMENT ALONG EACH ROW, CENTRED
         pins, blocked, rows = [], [], []
+        widths = [sum(item.width for item in items) + gap * (len(items) - 1) for items, _, gap in self.rows]
         for number, (items, well, gap) in enumerate(self.rows):
-            x, placed = 0.0, []
+            x, placed = snap((max(widths) - widths[number]) / 2), []
             for item in items:
                 placed.append((x, item))
                 pins += [(net, x + px, 2 * number, item, px, py) for px, py, net in item.down]
                 pins += [(net, x + px, 2 * number + 1, item, px, py) for px, py, net in item.up]
                 blocked += [(number, x + low, x + high) for low, high in item.m4]
                 x += item.width + gap
-            rows.append((placed, well, x - gap))
+            rows.append((placed, well, placed[0][0], x - gap))
         last = 2 * len(self.rows)
 
         # SPINES
@@ -263,7 +264,7 @@ class Block:
 
         # HEIGHTS
         y, track_y, row_y = 0.0, {}, []
-        for number, (placed, well, right) in enumerate(rows):
+        for number, (placed, well, left, right) in enumerate(rows):
             track_y[2 * number] = y + ROW_GAP + ROW_GAP / 2
             y += ROW_GAP + counts[2 * number] * TRACK + ROW_GAP + 0.6
             row_y.append(y)
@@ -273,12 +274,12 @@ class Block:
         self.top = y
 
         # ROWS, WELLS AND IMPLANT
-        for (placed, well, right), ry in zip(rows, row_y):
+        for (placed, well, left, right), ry in zip(rows, row_y):
             for x0, item in placed:
                 self.cell.insert(db.DCellInstArray(item.cell.cell_index(), db.DTrans(db.DVector(snap(x0), snap(ry)))))
             if well == "pmos":
                 height = max(item.height for _, item in placed)
-                pen.box("nwell", -WELL_MARGIN - 0.2, ry - 0.6, right + WELL_MARGIN + 0.2, ry + height + 0.1)
+                pen.box("nwell", left - WELL_MARGIN - 0.2, ry - 0.6, right + WELL_MARGIN + 0.2, ry + height + 0.1)
                 run = []
                 for x0, item in placed + [(None, None)]:
                     if item is not None and item.implant:
@@ -312,7 +313,7 @@ class Block:
                 pen.via(2, 4, sx, top - 0.3)
                 pen.box("m2", sx - 0.1, top - 0.5, sx + 0.1, top)
             pen.label("m4", sx, (bottom + top) / 2, net)
-        self.width = max([right for _, _, right in rows] + [sx + 0.5 for sx, _, _ in spines.values()])
+        self.width = max([right for _, _, _, right in rows] + [sx + 0.5 for sx, _, _ in spines.values()])
         return self
 
 
