@@ -392,63 +392,75 @@ def with_taps(layout, items, kind, net, every=12.0, gap=GAP):
 def core(layout, circuits, boot):
     devices = flatten(circuits, "core")
     block = Block(layout, "core", circuits["core"]["ports"], quiet=QUIET)
-    mos_of = lambda name: mos(layout, devices[name])
     boot_of = block_item(boot)
+    taken = set()
+
+    def take(names, count=1):
+        """Items for the named devices, each drawn as count parallel parts."""
+        items = []
+        for name in names:
+            taken.add(name)
+            device = devices[name]
+            if device["model"] == "bootstrap":
+                items.append(boot_of(device["nets"]))
+            elif device["model"] == "cap_cmim":
+                items.append(mim(layout, device))
+            else:
+                items += [mos(layout, part) for part in pieces(device, count)]
+        return items
 
     # BOOTSTRAPS
-    boots = ["XIN.XGRP", "XIN.XGSP", "XMD.XGCP", "XMD.XGDNP", "XMD.XGT", "XMD.XGF",
-             "XMD.XGS", "XMD.XGDZ", "XMD.XGDPN", "XMD.XGCN", "XIN.XGSN", "XIN.XGRN"]
-    block.row([boot_of(devices[name]["nets"]) for name in boots], gap=2.0)  # each boosted well is a net of its own
+    bootstraps = take(["XIN.XGRP", "XIN.XGSP", "XMD.XGCP", "XMD.XGDNP", "XMD.XGT", "XMD.XGF",
+                       "XMD.XGS", "XMD.XGDZ", "XMD.XGDPN", "XMD.XGCN", "XIN.XGSN", "XIN.XGRN"])
 
     # SWITCHES
-    nmos_p = ["XIN.XMRP", "XIN.XMSP", "XIN.XDRN", "XIN.XDSN", "XMD.XMCP", "XMD.XMFP", "XMD.XMSP",
-              "XMD.XMPP", "XMD.XMDNP", "XMD.XMDZP", "XCM.XR1N", "XCM.XS1N", "XCM.XI1N"]
-    nmos_n = ["XIN.XMRN", "XIN.XMSN", "XIN.XDRP", "XIN.XDSP", "XMD.XMCN", "XMD.XMFN", "XMD.XMSN",
-              "XMD.XMQN", "XMD.XMDPN", "XMD.XMDZN", "XCM.XR2N", "XCM.XS2N", "XCM.XI2N"]
-    block.row(with_taps(layout, [mos_of(name) for name in nmos_p + nmos_n[::-1]], "ptap", "vss"))
-    pmos_p = ["XMD.XMQP", "XCM.XR1P", "XCM.XS1P", "XCM.XI1P"]
-    pmos_n = ["XMD.XMPN", "XCM.XR2P", "XCM.XS2P", "XCM.XI2P"]
-    items = [mos(layout, part) for part in pieces(devices["XMD.XMDPP"], 2)] + [mos_of(name) for name in pmos_p]
-    items += [mos_of(name) for name in pmos_n[::-1]] + [mos(layout, part) for part in pieces(devices["XMD.XMDNN"], 2)]
-    block.row(with_taps(layout, items, "ntap", "vdd"), well="pmos")
+    switches_n = take(["XIN.XMRP", "XIN.XMSP", "XIN.XDRN", "XIN.XDSN", "XMD.XMCP", "XMD.XMFP", "XMD.XMSP",
+                       "XMD.XMPP", "XMD.XMDNP", "XMD.XMDZP", "XCM.XR1N", "XCM.XS1N", "XCM.XI1N",
+                       "XCM.XI2N", "XCM.XS2N", "XCM.XR2N", "XMD.XMDZN", "XMD.XMDPN", "XMD.XMQN",
+                       "XMD.XMSN", "XMD.XMFN", "XMD.XMCN", "XIN.XDSP", "XIN.XDRP", "XIN.XMSN", "XIN.XMRN"])
+    switches_p = take(["XMD.XMDPP"], 2) + take(["XMD.XMQP", "XCM.XR1P", "XCM.XS1P", "XCM.XI1P",
+                                                "XCM.XI2P", "XCM.XS2P", "XCM.XR2P", "XMD.XMPN"]) + take(["XMD.XMDNN"], 2)
 
     # COMMON-MODE SENSE AND VCMI CAPACITORS
     # Kept out of the Cs and Cf row, so that no output or CMFB plate runs beside a summing node.
-    block.row([mim(layout, devices[name]) for name in ("XCM.XCSP", "XCM.XCSN", "XDCM")], gap=0.8)
+    others = take(["XCM.XCSP", "XCM.XCSN", "XDCM"])
 
-    # CAPACITORS
+    # CS AND CF
     # Each side's Cs and Cf units in S F F S order between dummies whose plates are both on vss. The top-plate
     # switches sit between the arrays, so the summing nodes stay in this row's channel and the amplifier's gates.
-    dummy = dict(devices["XMD.XCS1P"], nets=["vss", "vss"])
-    array = lambda side: [mim(layout, cap) for cap in [dummy] + [devices["XMD.XC%s%s" % (unit, side)] for unit in ("S1", "F1", "F2", "S2")] + [dummy]]
-    middle = [tap(layout, "vss", "ptap"), mos_of("XMD.XMTP"), mos_of("XMD.XMTN"), tap(layout, "vss", "ptap")]
-    block.row(array("P") + middle + array("N")[::-1], gap=0.8)
+    dummy = mim(layout, dict(devices["XMD.XCS1P"], nets=["vss", "vss"]))
+    array = take(["XMD.XCS1P", "XMD.XCF1P", "XMD.XCF2P", "XMD.XCS2P"])
+    array = [dummy] + array + [dummy, tap(layout, "vss", "ptap")] + take(["XMD.XMTP", "XMD.XMTN"])
+    array += [tap(layout, "vss", "ptap"), dummy] + take(["XMD.XCS2N", "XMD.XCF2N", "XMD.XCF1N", "XMD.XCS1N"]) + [dummy]
 
     # OTA NMOS
     # The input pair is interdigitated ABBA BAAB between the halves of the tail.
-    ota = lambda names: ["XOTA." + name for name in names]
-    left = ota(["XPBS", "XPBC", "XPM1", "XPD1", "XPK1", "XBS1", "XBC1", "XBG1"])
-    right = ota(["XPM2", "XPD2", "XPK2", "XBS2", "XBC2", "XBG2"])
-    tail = pieces(devices["XOTA.XMT"], 4)
-    one, two = pieces(devices["XOTA.XM1"], 4), pieces(devices["XOTA.XM2"], 4)
-    pair = [one[0], two[0], two[1], one[1], two[2], one[2], one[3], two[3]]
-    items = [mos_of(name) for name in left] + [mos(layout, part) for part in pieces(devices["XOTA.XM3"], 2)]
-    items += [mos(layout, part) for part in tail[:2] + pair + tail[2:]]
-    items += [mos(layout, part) for part in pieces(devices["XOTA.XM4"], 2)]
-    items += [mos_of(name) for name in reversed(right)]
-    block.row(with_taps(layout, items, "ptap", "vss"))
+    ota = lambda names, count=1: take(["XOTA." + name for name in names.split()], count)
+    one, two = ota("XM1", 4), ota("XM2", 4)
+    tail = ota("XMT", 4)
+    ota_n = ota("XPBS XPBC XPM1 XPD1 XPK1 XBS1 XBC1 XBG1") + ota("XM3", 2) + tail[:2]
+    ota_n += [one[0], two[0], two[1], one[1], two[2], one[2], one[3], two[3]]
+    ota_n += tail[2:] + ota("XM4", 2) + ota("XBG2 XBC2 XBS2 XPK2 XPD2 XPM2")
 
     # OTA PMOS
-    left = ota(["XPS1", "XPC1", "XPG1", "XBM1", "XBD1"])
-    right = ota(["XPS2", "XPC2", "XPG2", "XBM2", "XBD2"])
-    items = [mos_of(name) for name in left]
-    items += [mos(layout, part) for part in pieces(devices["XOTA.XM7"], 2) + pieces(devices["XOTA.XM5"], 2)]
-    items.append(mos_of("XOTA.XPBD"))
-    items += [mos(layout, part) for part in pieces(devices["XOTA.XM6"], 2) + pieces(devices["XOTA.XM8"], 2)]
-    items += [mos_of(name) for name in reversed(right)]
-    block.row(with_taps(layout, items, "ntap", "vdd"), well="pmos")
+    ota_p = ota("XPS1 XPC1 XPG1 XBM1 XBD1") + ota("XM7 XM5", 2) + ota("XPBD") + ota("XM6 XM8", 2)
+    ota_p += ota("XBD2 XBM2 XPG2 XPC2 XPS2")
 
-    assert set(boots) == {name for name, device in devices.items() if device["model"] == "bootstrap"}
+    # DEVICES NOT PLACED ABOVE
+    # A device added to a block's SPICE lands at the end of its kind's row, so the layout stays complete.
+    for name in sorted(set(devices) - taken):
+        model = devices[name]["model"]
+        row = others if model == "cap_cmim" else ota_p if "pmos" in model else ota_n if "nmos" in model else None
+        assert row is not None, "no row takes %s (%s)" % (name, model)
+        row += take([name])
+
+    block.row(bootstraps, gap=2.0)  # each boosted well is a net of its own
+    block.row(with_taps(layout, switches_n, "ptap", "vss"))
+    block.row(with_taps(layout, switches_p, "ntap", "vdd"), well="pmos")
+    block.row(others, gap=0.8)
+    block.row(array, gap=0.8)
+    block.row(with_taps(layout, ota_n, "ptap", "vss"))
+    block.row(with_taps(layout, ota_p, "ntap", "vdd"), well="pmos")
     return block.draw()
 
 
