@@ -13,7 +13,7 @@ include mk/layout.mk
 
 all: stage
 
-build: rtl stimulus-check
+build: rtl stimulus-check layout
 
 # STIMULUS
 stimulus:

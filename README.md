@@ -27,10 +27,11 @@ doc/design_review.rst, and doc/notes/ keeps a note on each design failure met so
 ## Results
 
 From the run of .ci/run on a clean clone on 22 December 2026 (`signoff run signoff/lazmdac.toml`). Every
-figure is from the schematic. No layout exists yet, and the model is not built. That run had not finished
-its feedthrough_8b, search and booster benches when this table was written, so the rows marked "single run"
-come from `signoff sim` at the corner named, on the same circuits with longer feedthrough records, and the
-other corners of those rows stand in the CI log only.
+figure is from the schematic. The core was drawn after that run and is checked on its own (datasheet, section
+Layout), while the stage's configuration still simulates the core's schematic. The model is not built. That run
+had not finished its feedthrough_8b, search and booster benches when this table was written, so the rows
+marked "single run" come from `signoff sim` at the corner named, on the same circuits with longer feedthrough
+records, and the other corners of those rows stand in the CI log only.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -91,6 +92,9 @@ take most of it.
 |---|---|
 | `make` | builds the logic library and runs the stage bench at the typical corner, printing its figures |
 | `make test` | CI's checks: the build, the logic's lint, bench and reset test, the measurement tests, `signoff run` on signoff/lazmdac.toml, and the open items |
+| `make layout` | draws the core and the bootstrap into build/gds/ |
+| `make layout-png` | redraws the plot of the core in doc/core_layout.png |
+| `make layout-check` | DRC and LVS of the core (`signoff run signoff/core.toml --only drc,lvs`) |
 | `make rtl-smoke` | the controller alone in ngspice through d_cosim |
 | `make stimulus` | rewrites the benches' generated sources from measure/plan.py |
 | `make ota-gain`, `make ota-gain-cm` | the amplifier's A0 and headroom at ss, and A0 at both code ends with the output common mode at either edge of its 25 mV budget, at every corner |
@@ -101,7 +105,7 @@ take most of it.
 | `python3 -m measure.cycle` | writes the short stage deck: the analog stage at the logic's timing with fixed codes, for one block's repair at one corner (`measure.cycle_post` prints its table) |
 
 The project needs these tools on the path: ngspice 45 with XSPICE and d_cosim, Verilator 5, Icarus Verilog,
-Python 3 with pytest, GNU make, the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the sign-off command of
+Python 3 with pytest, GNU make, KLayout 0.30, the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the sign-off command of
 this machine. `signoff` judges every row of the specification. Only a run whose last line is
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in signoff/pending.
 
@@ -115,4 +119,5 @@ this machine. `signoff` judges every row of the specification. Only a run whose 
 | measure/ | the benches' timing plan and post-processing |
 | signoff/ | the configuration, the specification's locked limits and the open items |
 | tests/ | the measurement tests, the logic's benches, test inputs (cases) and planted faults |
+| layout/ | the klayout.db script that draws the core and the bootstrap, and the one that plots the core |
 | doc/ | datasheet, design review and design notes |
