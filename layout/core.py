@@ -195,16 +195,16 @@ class Block:
         self.pen = Pen(self.cell)
         self.rows = []
 
-    def row(self, items, well=None, gap=GAP):
-        self.rows.append((items, well, gap))
+    def row(self, items, gap=GAP):
+        self.rows.append((items, gap))
 
     def draw(self, pins_on_top=False):
         pen = self.pen
 
         # PLACEMENT ALONG EACH ROW, CENTRED
         pins, blocked, rows = [], [], []
-        widths = [sum(item.width for item in items) + gap * (len(items) - 1) for items, _, gap in self.rows]
-        for number, (items, well, gap) in enumerate(self.rows):
+        widths = [sum(item.width for item in items) + gap * (len(items) - 1) for items, gap in self.rows]
+        for number, (items, gap) in enumerate(self.rows):
             x, placed = snap((max(widths) - widths[number]) / 2), []
             for item in items:
                 placed.append((x, item))
@@ -212,7 +212,7 @@ class Block:
                 pins += [(net, x + px, 2 * number + 1, item, px, py) for px, py, net in item.up]
                 blocked += [(number, x + low, x + high) for low, high in item.m4]
                 x += item.width + gap
-            rows.append((placed, well, placed[0][0], x - gap))
+            rows.append((placed, x - gap))
         last = 2 * len(self.rows)
 
         # SPINES
@@ -264,7 +264,7 @@ class Block:
 
         # HEIGHTS
         y, track_y, row_y = 0.0, {}, []
-        for number, (placed, well, left, right) in enumerate(rows):
+        for number, (placed, right) in enumerate(rows):
             track_y[2 * number] = y + ROW_GAP + ROW_GAP / 2
             y += ROW_GAP + counts[2 * number] * TRACK + ROW_GAP + 0.6
             row_y.append(y)
@@ -274,24 +274,27 @@ class Block:
         self.top = y
 
         # ROWS, WELLS AND IMPLANT
-        for (placed, well, left, right), ry in zip(rows, row_y):
+        # Items stand with their tops in line, so no pin wire runs far beside another. Each run of PMOS and
+        # their ties shares one NWell, and each run of PMOS between ties one pSD.
+        rise = {}
+        for (placed, right), ry in zip(rows, row_y):
+            height = max(item.height for _, item in placed)
             for x0, item in placed:
-                self.cell.insert(db.DCellInstArray(item.cell.cell_index(), db.DTrans(db.DVector(snap(x0), snap(ry)))))
-            if well == "pmos":
-                height = max(item.height for _, item in placed)
-                pen.box("nwell", left - WELL_MARGIN - 0.2, ry - 0.6, right + WELL_MARGIN + 0.2, ry + height + 0.1)
-                run = []
-                for x0, item in placed + [(None, None)]:
-                    if item is not None and item.implant:
-                        run.append((x0, item))
-                    elif run:
-                        pen.box("psd", run[0][0] - 0.3, ry - 0.3, run[-1][0] + run[-1][1].width + 0.3, ry + height)
-                        run = []
+                rise[id(item)] = ry + height - item.height
+                if item.cell is not None:
+                    self.cell.insert(db.DCellInstArray(item.cell.cell_index(), db.DTrans(db.DVector(snap(x0), snap(rise[id(item)])))))
+            for group in _runs(placed, lambda item: item.well in ("pmos", "ntap")):
+                low = min(rise[id(item)] for _, item in group)
+                end = group[-1][0] + group[-1][1].width
+                pen.box("nwell", group[0][0] - WELL_MARGIN - 0.2, low - 0.6, end + WELL_MARGIN + 0.2, ry + height + 0.1)
+                for run in _runs(group, lambda item: item.implant):
+                    low = min(rise[id(item)] for _, item in run)
+                    pen.box("psd", run[0][0] - 0.3, low - 0.3, run[-1][0] + run[-1][1].width + 0.3, ry + height)
 
         # PINS TO TRACKS
         level = lambda net, channel: track_y[channel] + tracks[net, channel][0] * TRACK
         for net, x, channel, item, px, py in pins:
-            ty, pin_y = level(net, channel), row_y[channel // 2] + py
+            ty, pin_y = level(net, channel), rise[id(item)] + py
             pen.box("m2", x - 0.1, min(ty - 0.15, pin_y - 0.01), x + 0.1, max(ty + 0.15, pin_y + 0.01))
             pen.square("via2", x, ty, 0.19)
         for (net, channel), (index, left, right) in tracks.items():
@@ -313,8 +316,24 @@ class Block:
                 pen.via(2, 4, sx, top - 0.3)
                 pen.box("m2", sx - 0.1, top - 0.5, sx + 0.1, top)
             pen.label("m4", sx, (bottom + top) / 2, net)
-        self.width = max([right for _, _, _, right in rows] + [sx + 0.5 for sx, _, _ in spines.values()])
+        self.width = max([right for _, right in rows] + [sx + 0.5 for sx, _, _ in spines.values()])
         return self
+
+
+def _runs(placed, belongs):
+    """The runs of consecutive placed items for which belongs holds."""
+    runs, run = [], []
+    for x0, item in placed:
+        if belongs(item):
+            run.append((x0, item))
+        elif run:
+            runs.append(run)
+            run = []
+    return runs + [run] * bool(run)
+
+
+def spacer(width):
+    return Item(None, width, 0.0, [])
 
 
 def _ordered(nets):
@@ -341,8 +360,8 @@ def bootstrap(layout, circuits):
     boosted = ["XMtop", "XMpass"]  # body on top, in a well of its own
     block.row([tap(layout, "vss", "ptap")] + [mos(layout, devices[name]) for name in logic])
     block.row([tap(layout, "vss", "ptap")] + [mos(layout, devices[name]) for name in switch])
-    block.row([tap(layout, "vdd", "ntap")] + [mos(layout, devices[name]) for name in pmos], well="pmos")
-    block.row([tap(layout, "top", "ntap")] + [mos(layout, devices[name]) for name in boosted], well="pmos")
+    block.row([tap(layout, "vdd", "ntap")] + [mos(layout, devices[name]) for name in pmos])
+    block.row([tap(layout, "top", "ntap")] + [mos(layout, devices[name]) for name in boosted])
     block.row([mim(layout, devices["XCboost"])])
     return block.draw(pins_on_top=True)
 
@@ -413,17 +432,18 @@ def core(layout, circuits, boot):
     bootstraps = take(["XIN.XGRP", "XIN.XGSP", "XMD.XGCP", "XMD.XGDNP", "XMD.XGT", "XMD.XGF",
                        "XMD.XGS", "XMD.XGDZ", "XMD.XGDPN", "XMD.XGCN", "XIN.XGSN", "XIN.XGRN"])
 
-    # SWITCHES
-    switches_n = take(["XIN.XMRP", "XIN.XMSP", "XIN.XDRN", "XIN.XDSN", "XMD.XMCP", "XMD.XMFP", "XMD.XMSP",
-                       "XMD.XMPP", "XMD.XMDNP", "XMD.XMDZP", "XCM.XR1N", "XCM.XS1N", "XCM.XI1N",
-                       "XCM.XI2N", "XCM.XS2N", "XCM.XR2N", "XMD.XMDZN", "XMD.XMDPN", "XMD.XMQN",
-                       "XMD.XMSN", "XMD.XMFN", "XMD.XMCN", "XIN.XDSP", "XIN.XDRP", "XIN.XMSN", "XIN.XMRN"])
-    switches_p = take(["XMD.XMDPP"], 2) + take(["XMD.XMQP", "XCM.XR1P", "XCM.XS1P", "XCM.XI1P",
-                                                "XCM.XI2P", "XCM.XS2P", "XCM.XR2P", "XMD.XMPN"]) + take(["XMD.XMDNN"], 2)
+    # SWITCHES, EACH SIDE'S HALF MIRRORED
+    nmos_p = take(["XIN.XMRP", "XIN.XMSP", "XIN.XDRN", "XIN.XDSN", "XMD.XMCP", "XMD.XMFP", "XMD.XMSP",
+                   "XMD.XMPP", "XMD.XMDNP", "XMD.XMDZP", "XCM.XR1N", "XCM.XS1N", "XCM.XI1N"])
+    nmos_n = take(["XCM.XI2N", "XCM.XS2N", "XCM.XR2N", "XMD.XMDZN", "XMD.XMDPN", "XMD.XMQN",
+                   "XMD.XMSN", "XMD.XMFN", "XMD.XMCN", "XIN.XDSP", "XIN.XDRP", "XIN.XMSN", "XIN.XMRN"])
+    pmos_p = take(["XMD.XMDPP"], 2) + take(["XMD.XMQP", "XCM.XR1P", "XCM.XS1P", "XCM.XI1P"])
+    pmos_n = take(["XCM.XI2P", "XCM.XS2P", "XCM.XR2P", "XMD.XMPN"]) + take(["XMD.XMDNN"], 2)
 
     # COMMON-MODE SENSE AND VCMI CAPACITORS
-    # Kept out of the Cs and Cf row, so that no output or CMFB plate runs beside a summing node.
-    others = take(["XCM.XCSP", "XCM.XCSN", "XDCM"])
+    # Between the switch halves and out of the Cs and Cf row, so that no output or CMFB plate runs beside a
+    # summing node.
+    others = take(["XCM.XCSP", "XDCM", "XCM.XCSN"])
 
     # CS AND CF
     # Each side's Cs and Cf units in S F F S order between dummies whose plates are both on vss. The top-plate
@@ -454,13 +474,13 @@ def core(layout, circuits, boot):
         assert row is not None, "no row takes %s (%s)" % (name, model)
         row += take([name])
 
+    # The spacers keep each NWell clear of the NMOS beside it.
     block.row(bootstraps, gap=2.0)  # each boosted well is a net of its own
-    block.row(with_taps(layout, switches_n, "ptap", "vss"))
-    block.row(with_taps(layout, switches_p, "ntap", "vdd"), well="pmos")
-    block.row(others, gap=0.8)
+    block.row(with_taps(layout, pmos_p, "ntap", "vdd") + [spacer(1.5)] + with_taps(layout, nmos_p, "ptap", "vss") + others
+              + with_taps(layout, nmos_n, "ptap", "vss") + [spacer(1.5)] + with_taps(layout, pmos_n, "ntap", "vdd"))
     block.row(array, gap=0.8)
     block.row(with_taps(layout, ota_n, "ptap", "vss"))
-    block.row(with_taps(layout, ota_p, "ntap", "vdd"), well="pmos")
+    block.row(with_taps(layout, ota_p, "ntap", "vdd"))
     return block.draw()
 
 
