@@ -20,6 +20,7 @@ SPINE_WIDTH = 0.3
 GAP = 0.5          # between transistors and ties in a row
 ROW_GAP = 0.6      # from a row to its channels
 WELL_MARGIN = 0.31
+QUIET_CLEARANCE = 3.0  # from a quiet net's spine to any other
 
 
 def snap(value):
@@ -231,8 +232,8 @@ class Block:
                 crossed = [(a, b) for r, a, b in blocked if low <= 2 * r and 2 * r + 1 <= high]
                 if any(a - 0.45 < sx < b + 0.45 for a, b in crossed):
                     continue
-                clear = 1.5 if net in self.quiet else 0.6
-                if any(abs(sx - other) < (1.5 if name in self.quiet else clear) and lo <= high and low <= hi
+                clear = QUIET_CLEARANCE if net in self.quiet else 0.6
+                if any(abs(sx - other) < (QUIET_CLEARANCE if name in self.quiet else clear) and lo <= high and low <= hi
                        for name, (other, lo, hi) in spines.items()):
                     continue
                 break
