@@ -123,6 +123,59 @@ Three block targets of the lazmdac architecture (section Blocks) are missed and 
 - The bootstrap's small enable-logic nodes overshoot vdd + 50 mV by 45 mV to 100 mV for up to 110 ps an edge.
   No device on a boosted node does (design note "Bootstrap: edge overshoot on the enable logic").
 
+## Layout
+
+The core is drawn by a klayout.db script from the kit's PCells, one transistor or capacitor at a time, with
+the sizes and nets read from the blocks' SPICE files (`make layout` writes build/gds/core.gds and
+build/gds/bootstrap.gds). The bootstrap is a cell of its own, placed twelve times in the core and drawn once
+for the sense. Every port of the core is a labelled pin on its Metal4 spine in the top cell.
+
+The devices stand in rows. Each row has a Metal3 channel below it for the gates and one above it for the other
+terminals, and a net that meets more than one channel, or a port, is joined on a Metal4 spine near the middle
+of its pins. From the bottom the rows are:
+
+| Row | Holds |
+|---|---|
+| 1 | the twelve bootstraps, P side on the left |
+| 2 | the PMOS and NMOS switches of each side, mirrored, with the CMFB sense and 1 pF vcmi capacitors between them |
+| 3 | each side's Cs and Cf units in S F F S order between two dummy units with both plates on vss, the two arrays mirrored about the top-plate switches |
+| 4 | the OTA's NMOS: each input device in four parts, interdigitated ABBA BAAB between the halves of the tail, with the cascodes and boosters of each side mirrored outside |
+| 5 | the OTA's PMOS loads, cascodes and boosters, mirrored |
+
+The summing nodes appear only in the channel above the capacitors and at the input pair's gates. The summing,
+sampling and Cf-plate nets and the four input lines are quiet nets: no other track runs beside one, and other
+spines keep 3 um from its spine. A device added to a block's SPICE is drawn at the end of its kind's row, so
+a change of the OTA's sizes or an added capacitor needs no edit of the script.
+
+| Figure | Value |
+|---|---|
+| Core, bounding box | 156.4 um x 162.2 um, 25 362 um² |
+| Bootstrap cell, bounding box | 11.2 um x 52.8 um |
+| DRC errors, kit's KLayout deck | 0 (core and bootstrap) |
+| LVS, Magic extraction and netgen | match (core and bootstrap) |
+| Extracted wiring capacitance of the core | 2.24 pF |
+| sum_p / sum_n wiring capacitance | 27.1 / 26.5 fF, none of it to an input line or an output |
+| Input line to samp_p and samp_n, residue pair | inp_res 1.78 and 1.50 fF, inn_res 1.05 and 1.69 fF |
+| Input line to samp_p and samp_n, sensor pair | inp_sen 2.38 and 1.00 fF, inn_sen 0.73 and 2.40 fF |
+| Bootstrap's top / gate / bottom wiring capacitance | 10.0 / 19.8 / 29.9 fF (8.9 fF of it between gate and bottom) |
+
+The core's figures come from `signoff run signoff/core.toml` and `signoff extract signoff/core.toml core`
+(build/extracted/core.spice), the bootstrap's from the same commands on a configuration that lists the
+bootstrap alone. The pairs' couplings exclude the switches' own device capacitances.
+
+The differential phase margin of the extracted core in phi2 (core_stability, worst of tail codes 0 and 15
+in both modes) is about 3° below that of the schematic with its estimated wire loads. The worst case is code
+15 in the 10-bit mode at every corner.
+
+| pm_diff_core | tt | ss 1.08 V 85 C | ss 1.08 V 0 C | ff 1.32 V 0 C |
+|---|---|---|---|---|
+| Extracted core | 77.5° | 77.7° | 76.8° | 76.2° |
+| Schematic with estimated wire loads | 80.3° | 80.9° | 79.5° | 78.7° |
+
+The schematic row was run by `signoff run signoff/core.toml --only spec` on the commit before the drawing,
+whose core still held its estimated wire loads. The plot in doc/core_layout.png is made from the GDS by
+`make layout-png`.
+
 ## Circuit
 
 | Block | Content |

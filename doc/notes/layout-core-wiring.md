@@ -19,11 +19,13 @@ in the Cs and Cf row, which brought outp and the CMFB plates into the channel of
 - Each net's spine now sits near the middle of its pins, and the tracks of a channel are packed by left edge,
   so a track is only as long as its pins need.
 - The summing, sampling and Cf-plate nets and the four input lines are quiet nets. No other track runs beside
-  one along its span, and other spines keep 1.5 um from its spine.
-- The CMFB and vcmi capacitors have their own row, and the top-plate switches sit between the two Cs and Cf
-  arrays, so the summing nodes appear only in that row's channel and at the pair's gates.
-- Rows are centred on the core's axis, so the two halves' spines fall mirrored.
+  one along its span, and other spines keep 3 um from its spine.
+- The CMFB and vcmi capacitors left the Cs and Cf row for the switch row, and the top-plate switches sit
+  between the two Cs and Cf arrays, so the summing nodes appear only in that row's channel and at the pair's
+  gates.
+- Rows are centred on the core's axis, so the two halves' spines fall mirrored, and the items of a row stand
+  with their tops in line, so no pin wire runs far beside another.
 
-The extraction of the changed core gives 2.22 pF in all, 28.9 fF on sum_p with no capacitance to any input
-line or to outp, and within 1.7 fF between each input line's coupling to samp_p and to samp_n. Its worst
-pm_diff_core is 75.7° at ff_cold (same command).
+The extraction of the changed core gives 2.24 pF in all and 27.1 fF on sum_p, none of it to an input line or
+to outp. Each input line couples to samp_p and samp_n within 1.7 fF of each other. Its worst pm_diff_core is
+76.2° at ff_cold (same command).
