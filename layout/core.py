@@ -15,7 +15,6 @@ LAYERS = {
 # PITCHES AND CLEARANCES (um)
 TRACK = 0.6        # Metal3 channel pitch
 TRACK_WIDTH = 0.3
-SPINE = 0.8        # Metal4 spine pitch
 SPINE_WIDTH = 0.3
 GAP = 0.5          # between transistors and ties in a row
 ROW_GAP = 0.6      # from a row to its channels
@@ -368,9 +367,10 @@ def bootstrap(layout, circuits):
 
 
 # CORE
-# Nets that no other net may run beside: the summing nodes, the sampling nodes and the input lines, so the
-# disconnected pair couples into both sides alike.
+# Nets that no other net may run beside: the summing nodes, the capacitors' bottom plates and the input
+# lines, so that the disconnected pair couples into both sides alike.
 QUIET = ["sum_p", "sum_n", "samp_p", "samp_n", "xmd_cfb_p", "xmd_cfb_n", "inp_res", "inn_res", "inp_sen", "inn_sen"]
+
 
 def flatten(circuits, name):
     """The core's devices one level down, with the nets of each block renamed into the core."""
