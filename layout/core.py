@@ -17,7 +17,7 @@ TRACK = 0.6        # Metal3 channel pitch
 TRACK_WIDTH = 0.3
 SPINE_WIDTH = 0.3
 GAP = 0.5          # between transistors and ties in a row
-ROW_GAP = 0.6      # from a row to its channels
+ROW_SPACE = 2.6    # from one row's top to the next row's bottom, at least
 WELL_MARGIN = 0.31
 QUIET_CLEARANCE = 3.0  # from a quiet net's spine to any other
 
@@ -263,15 +263,17 @@ class Block:
             counts[channel] = max(used, default=-1) + 1
 
         # HEIGHTS
-        y, track_y, row_y = 0.0, {}, []
+        # A channel's tracks follow the last channel's at the track pitch. ROW_SPACE keeps the NWells of two
+        # rows, which may be different nets, 1.8 um apart.
+        y, track_y, row_y, last_top = 0.0, {}, [], -ROW_SPACE
         for number, (placed, right) in enumerate(rows):
-            track_y[2 * number] = y + ROW_GAP + ROW_GAP / 2
-            y += ROW_GAP + counts[2 * number] * TRACK + ROW_GAP + 0.6
-            row_y.append(y)
-            y += max(item.height for _, item in placed) + ROW_GAP
-            track_y[2 * number + 1] = y + ROW_GAP / 2
-            y += counts[2 * number + 1] * TRACK + ROW_GAP
-        self.top = y
+            track_y[2 * number] = y + 2 * TRACK - TRACK_WIDTH / 2  # an empty track after the last channel
+            y += (counts[2 * number] + 1) * TRACK
+            row_y.append(max(y + 1.0, last_top + ROW_SPACE))
+            last_top = row_y[-1] + max(item.height for _, item in placed)
+            track_y[2 * number + 1] = last_top + 0.45
+            y = last_top + 0.45 + counts[2 * number + 1] * TRACK - TRACK + TRACK_WIDTH / 2
+        self.top = y + (0.75 if pins_on_top else 0.3)
 
         # ROWS, WELLS AND IMPLANT
         # Items stand with their tops in line, so no pin wire runs far beside another. Each run of PMOS and
@@ -307,7 +309,7 @@ class Block:
         self.spines = {}
         for net, (sx, low, high) in spines.items():
             ys = [level(net, channel) for channel in channels_of[net]]
-            bottom, top = min(ys) - 0.15, y if high == last else max(max(ys) + 0.15, min(ys) + 0.45)
+            bottom, top = min(ys) - 0.15, self.top if high == last else max(max(ys) + 0.15, min(ys) + 0.45)
             pen.box("m4", sx - SPINE_WIDTH / 2, bottom, sx + SPINE_WIDTH / 2, top)
             self.spines[net] = (sx, bottom, top)
         for net in self.ports:

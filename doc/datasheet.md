@@ -132,7 +132,8 @@ for the sense. Every port of the core is a labelled pin on its Metal4 spine in t
 
 The devices stand in rows. Each row has a Metal3 channel below it for the gates and one above it for the other
 terminals, and a net that meets more than one channel, or a port, is joined on a Metal4 spine near the middle
-of its pins. From the bottom the rows are:
+of its pins. The items of a row stand with their tops in line, and one empty track separates each channel from
+the next. From the bottom the rows are:
 
 | Row | Holds |
 |---|---|
@@ -149,15 +150,15 @@ a change of the OTA's sizes or an added capacitor needs no edit of the script.
 
 | Figure | Value |
 |---|---|
-| Core, bounding box | 156.4 um x 162.2 um, 25 362 um² |
-| Bootstrap cell, bounding box | 11.2 um x 52.8 um |
+| Core, bounding box | 156.4 um x 149.7 um, 23 415 um² |
+| Bootstrap cell, bounding box | 11.2 um x 46.4 um, 519 um² |
 | DRC errors, kit's KLayout deck | 0 (core and bootstrap) |
 | LVS, Magic extraction and netgen | match (core and bootstrap) |
-| Extracted wiring capacitance of the core | 2.24 pF |
-| sum_p / sum_n wiring capacitance | 27.1 / 26.5 fF, none of it to an input line or an output |
-| Input line to samp_p and samp_n, residue pair | inp_res 1.78 and 1.50 fF, inn_res 1.05 and 1.69 fF |
-| Input line to samp_p and samp_n, sensor pair | inp_sen 2.38 and 1.00 fF, inn_sen 0.73 and 2.40 fF |
-| Bootstrap's top / gate / bottom wiring capacitance | 10.0 / 19.8 / 29.9 fF (8.9 fF of it between gate and bottom) |
+| Extracted wiring capacitance of the core | 2.11 pF |
+| sum_p / sum_n wiring capacitance | 26.8 / 26.8 fF, none of it to an input line or an output |
+| Input line to samp_p and samp_n, residue pair | inp_res 1.70 and 1.40 fF, inn_res 0.95 and 1.64 fF |
+| Input line to samp_p and samp_n, sensor pair | inp_sen 2.25 and 0.91 fF, inn_sen 0.66 and 2.27 fF |
+| Bootstrap's top / gate / bottom wiring capacitance | 9.5 / 18.0 / 27.5 fF (8.0 fF of it between gate and bottom) |
 
 The core's figures come from `signoff run signoff/core.toml` and `signoff extract signoff/core.toml core`
 (build/extracted/core.spice), the bootstrap's from the same commands on a configuration that lists the
@@ -169,7 +170,7 @@ in both modes) is about 3° below that of the schematic with its estimated wire 
 
 | pm_diff_core | tt | ss 1.08 V 85 C | ss 1.08 V 0 C | ff 1.32 V 0 C |
 |---|---|---|---|---|
-| Extracted core | 77.5° | 77.7° | 76.8° | 76.2° |
+| Extracted core | 77.7° | 77.9° | 76.9° | 76.4° |
 | Schematic with estimated wire loads | 80.3° | 80.9° | 79.5° | 78.7° |
 
 The schematic row was run by `signoff run signoff/core.toml --only spec` on the commit before the drawing,

@@ -25,7 +25,10 @@ in the Cs and Cf row, which brought outp and the CMFB plates into the channel of
   gates.
 - Rows are centred on the core's axis, so the two halves' spines fall mirrored, and the items of a row stand
   with their tops in line, so no pin wire runs far beside another.
+- One empty track separates each channel from the next. Without it sum_n, on the first track of the pair's
+  gate channel, ran 33 um beside the vss track at the top of the capacitors' channel and carried 3 fF more than
+  sum_p, since the neighbour rule holds only within a channel.
 
-The extraction of the changed core gives 2.24 pF in all and 27.1 fF on sum_p, none of it to an input line or
-to outp. Each input line couples to samp_p and samp_n within 1.7 fF of each other. Its worst pm_diff_core is
-76.2° at ff_cold (same command).
+The extraction of the changed core gives 2.11 pF in all and 26.8 fF on each summing node, none of it to an
+input line or to outp. Each input line couples to samp_p and samp_n within 1.7 fF of each other. Its worst
+pm_diff_core is 76.4° at ff_cold (same command).
