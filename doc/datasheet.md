@@ -127,8 +127,8 @@ Three block targets of the lazmdac architecture (section Blocks) are missed and 
 
 The core is drawn by a klayout.db script from the kit's PCells, one transistor or capacitor at a time, with
 the sizes and nets read from the blocks' SPICE files (`make layout` writes build/gds/core.gds and
-build/gds/bootstrap.gds). The bootstrap is a cell of its own, placed twelve times in the core and drawn once
-for the sense. Every port of the core is a labelled pin on its Metal4 spine in the top cell.
+build/gds/bootstrap.gds). The bootstrap is a cell of its own, placed twelve times in the core and written to a
+GDS of its own for the sense. Every port of the core is a labelled pin on its Metal4 spine in the top cell.
 
 The devices stand in rows. Each row has a Metal3 channel below it for the gates and one above it for the other
 terminals, and a net that meets more than one channel, or a port, is joined on a Metal4 spine near the middle
@@ -160,9 +160,10 @@ a change of the OTA's sizes or an added capacitor needs no edit of the script.
 | Input line to samp_p and samp_n, sensor pair | inp_sen 2.25 and 0.91 fF, inn_sen 0.66 and 2.27 fF |
 | Bootstrap's top / gate / bottom wiring capacitance | 9.5 / 18.0 / 27.5 fF (8.0 fF of it between gate and bottom) |
 
-The core's figures come from `signoff run signoff/core.toml` and `signoff extract signoff/core.toml core`
-(build/extracted/core.spice), the bootstrap's from the same commands on a configuration that lists the
-bootstrap alone. The pairs' couplings exclude the switches' own device capacitances.
+Every figure in the table is from the extracted layout. The core's come from `signoff run signoff/core.toml`
+and `signoff extract signoff/core.toml core`, the bootstrap's from the same commands on a configuration that
+lists the bootstrap alone. A net's figure adds the capacitors of the extracted netlist on that net, and a
+coupling holds wiring only, since the switches' own capacitances are in their models.
 
 The differential phase margin of the extracted core in phi2 (core_stability, worst of tail codes 0 and 15
 in both modes) is about 3° below that of the schematic with its estimated wire loads. The worst case is code
