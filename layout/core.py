@@ -478,7 +478,7 @@ def core(layout, circuits, boot):
         row += take([name])
 
     # The spacers keep each NWell clear of the NMOS beside it.
-    block.row(bootstraps, gap=2.0)  # each boosted well is a net of its own
+    block.row(bootstraps, gap=0.6)
     block.row(with_taps(layout, pmos_p, "ntap", "vdd") + [spacer(1.5)] + with_taps(layout, nmos_p, "ptap", "vss") + others
               + with_taps(layout, nmos_n, "ptap", "vss") + [spacer(1.5)] + with_taps(layout, pmos_n, "ntap", "vdd"))
     block.row(array, gap=0.8)

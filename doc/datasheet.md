@@ -150,14 +150,14 @@ a change of the OTA's sizes or an added capacitor needs no edit of the script.
 
 | Figure | Value |
 |---|---|
-| Core, bounding box | 156.4 um x 149.7 um, 23 415 um² |
+| Core, bounding box | 148.3 um x 147.3 um, 21 843 um² |
 | Bootstrap cell, bounding box | 11.2 um x 46.4 um, 519 um² |
 | DRC errors, kit's KLayout deck | 0 (core and bootstrap) |
 | LVS, Magic extraction and netgen | match (core and bootstrap) |
 | Extracted wiring capacitance of the core | 2.11 pF |
-| sum_p / sum_n wiring capacitance | 26.8 / 26.8 fF, none of it to an input line or an output |
-| Input line to samp_p and samp_n, residue pair | inp_res 1.70 and 1.40 fF, inn_res 0.95 and 1.64 fF |
-| Input line to samp_p and samp_n, sensor pair | inp_sen 2.25 and 0.91 fF, inn_sen 0.66 and 2.27 fF |
+| sum_p / sum_n wiring capacitance | 26.8 / 26.7 fF, none of it to an input line or an output |
+| Input line to samp_p and samp_n, residue pair | inp_res 1.62 and 1.41 fF, inn_res 0.95 and 0.92 fF |
+| Input line to samp_p and samp_n, sensor pair | inp_sen 1.94 and 0.91 fF, inn_sen 0.66 and 1.05 fF |
 | Bootstrap's top / gate / bottom wiring capacitance | 9.5 / 18.0 / 27.5 fF (8.0 fF of it between gate and bottom) |
 
 Every figure in the table is from the extracted layout. The core's come from `signoff run signoff/core.toml`

@@ -30,5 +30,5 @@ in the Cs and Cf row, which brought outp and the CMFB plates into the channel of
   sum_p, since the neighbour rule holds only within a channel.
 
 The extraction of the changed core gives 2.11 pF in all and 26.8 fF on each summing node, none of it to an
-input line or to outp. Each input line couples to samp_p and samp_n within 1.7 fF of each other. Its worst
+input line or to outp. Each input line couples to samp_p and samp_n within 1.1 fF of each other. Its worst
 pm_diff_core is 76.4° at ff_cold (same command).
