@@ -191,7 +191,7 @@ class Block:
     crosses only rows free of Metal4 there."""
 
     def __init__(self, layout, name, ports, quiet=()):
-        self.layout, self.cell, self.ports, self.quiet = layout, layout.create_cell(name), ports, list(quiet)
+        self.layout, self.cell, self.ports, self.quiet = layout, layout.create_cell(name), ports, set(quiet)
         self.pen = Pen(self.cell)
         self.rows = []
 
@@ -231,8 +231,7 @@ class Block:
                 crossed = [(a, b) for r, a, b in blocked if low <= 2 * r and 2 * r + 1 <= high]
                 if any(a - 0.45 < sx < b + 0.45 for a, b in crossed):
                     continue
-                clear = QUIET_CLEARANCE if net in self.quiet else 0.6
-                if any(abs(sx - other) < (QUIET_CLEARANCE if name in self.quiet else clear) and lo <= high and low <= hi
+                if any(abs(sx - other) < (QUIET_CLEARANCE if self.quiet & {net, name} else 0.6) and lo <= high and low <= hi
                        for name, (other, lo, hi) in spines.items()):
                     continue
                 break

@@ -29,6 +29,6 @@ in the Cs and Cf row, which brought outp and the CMFB plates into the channel of
   gate channel, ran 33 um beside the vss track at the top of the capacitors' channel and carried 3 fF more than
   sum_p, since the neighbour rule holds only within a channel.
 
-The extraction of the changed core gives 2.11 pF in all and 26.8 fF on each summing node, none of it to an
+The extraction of the changed core gives 2.11 pF in all and 26.7 fF to 26.8 fF on each summing node, none of it to an
 input line or to outp. Each input line couples to samp_p and samp_n within 1.1 fF of each other. Its worst
 pm_diff_core is 76.4° at ff_cold (same command).
