@@ -190,8 +190,9 @@ class Block:
     in more than one channel, or a port, is joined on a Metal4 spine near the middle of its pins, which
     crosses only rows free of Metal4 there."""
 
-    def __init__(self, layout, name, ports, quiet=()):
-        self.layout, self.cell, self.ports, self.quiet = layout, layout.create_cell(name), ports, set(quiet)
+    def __init__(self, layout, name, ports, quiet=None):
+        self.layout, self.cell, self.ports = layout, layout.create_cell(name), ports
+        self.quiet = dict(quiet or {})  # net: empty tracks kept on each side of it
         self.pen = Pen(self.cell)
         self.rows = []
 
@@ -231,7 +232,7 @@ class Block:
                 crossed = [(a, b) for r, a, b in blocked if low <= 2 * r and 2 * r + 1 <= high]
                 if any(a - 0.45 < sx < b + 0.45 for a, b in crossed):
                     continue
-                if any(abs(sx - other) < (QUIET_CLEARANCE if self.quiet & {net, name} else 0.6) and lo <= high and low <= hi
+                if any(abs(sx - other) < (QUIET_CLEARANCE if {net, name} & set(self.quiet) else 0.6) and lo <= high and low <= hi
                        for name, (other, lo, hi) in spines.items()):
                     continue
                 break
@@ -248,18 +249,18 @@ class Block:
                 if net in spines:
                     xs.append(spines[net][0])
                 spans.append((min(xs) - 0.2, max(max(xs) + 0.2, min(xs) + 0.4), net))
-            # No net runs beside a quiet one: the neighbouring tracks stay empty along its span.
-            used = {}
+            # No net runs beside a quiet one: its neighbouring tracks stay empty along its span.
+            used = []
             spans.sort(key=lambda span: (span[2] not in self.quiet, span[0]))
             for left, right, net in spans:
-                def free(k, both):
-                    return all(right + 0.5 <= a or b + 0.5 <= left for a, b, other in used.get(k, []) if both or other in self.quiet)
+                near = [(k, max(self.quiet.get(net, 0), self.quiet.get(other, 0)))
+                        for k, a, b, other in used if not (right + 0.5 <= a or b + 0.5 <= left)]
                 index = 0
-                while not (free(index, True) and all(free(k, net in self.quiet) for k in (index - 1, index + 1))):
+                while any(abs(index - k) <= guard for k, guard in near):
                     index += 1
-                used.setdefault(index, []).append((left, right, net))
+                used.append((index, left, right, net))
                 tracks[net, channel] = (index, left, right)
-            counts[channel] = max(used, default=-1) + 1
+            counts[channel] = max((k for k, _, _, _ in used), default=-1) + 1
 
         # HEIGHTS
         # A channel's tracks follow the last channel's at the track pitch. ROW_SPACE keeps the NWells of two
@@ -370,7 +371,8 @@ def bootstrap(layout, circuits):
 # CORE
 # Nets that no other net may run beside: the summing nodes, the capacitors' bottom plates and the input
 # lines, so that the disconnected pair couples into both sides alike.
-QUIET = ["sum_p", "sum_n", "samp_p", "samp_n", "xmd_cfb_p", "xmd_cfb_n", "inp_res", "inn_res", "inp_sen", "inn_sen"]
+QUIET = {"sum_p": 2, "sum_n": 2, "samp_p": 1, "samp_n": 1, "xmd_cfb_p": 1, "xmd_cfb_n": 1,
+         "inp_res": 1, "inn_res": 1, "inp_sen": 1, "inn_sen": 1}
 
 
 def flatten(circuits, name):

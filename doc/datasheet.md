@@ -144,21 +144,25 @@ the next. From the bottom the rows are:
 | 5 | the OTA's PMOS loads, cascodes and boosters, mirrored |
 
 The summing nodes appear only in the channel above the capacitors and at the input pair's gates. The summing,
-sampling and Cf-plate nets and the four input lines are quiet nets: no other track runs beside one, and other
-spines keep 3 um from its spine. A device added to a block's SPICE is drawn at the end of its kind's row, so
+sampling and Cf-plate nets and the four input lines are quiet nets: no other track runs beside one (no other
+within two tracks of a summing node), and other spines keep 3 um from its spine. A device added to a block's SPICE is drawn at the end of its kind's row, so
 a change of the OTA's sizes or an added capacitor needs no edit of the script.
 
 | Figure | Value |
 |---|---|
-| Core, bounding box | 148.3 um x 147.3 um, 21 843 um² |
+| Core, bounding box | 148.3 um x 149.1 um, 22 110 um² |
 | Bootstrap cell, bounding box | 11.2 um x 46.4 um, 519 um² |
 | DRC errors, kit's KLayout deck | 0 (core and bootstrap) |
 | LVS, Magic extraction and netgen | match (core and bootstrap) |
 | Extracted wiring capacitance of the core | 2.11 pF |
-| sum_p / sum_n wiring capacitance | 26.8 / 26.7 fF, none of it to an input line or an output |
+| sum_p / sum_n wiring capacitance | 25.6 / 26.3 fF, none of it to an input line or an output |
+| Summing node to samp and to the Cf plate, P side / N side | 3.05 and 2.30 fF / 2.75 and 2.36 fF |
 | Input line to samp_p and samp_n, residue pair | inp_res 1.62 and 1.41 fF, inn_res 0.95 and 0.92 fF |
 | Input line to samp_p and samp_n, sensor pair | inp_sen 1.94 and 0.91 fF, inn_sen 0.66 and 1.05 fF |
 | Bootstrap's top / gate / bottom wiring capacitance | 9.5 / 18.0 / 27.5 fF (8.0 fF of it between gate and bottom) |
+
+The summing node's coupling to samp adds to Cs and that to the Cf plate adds to Cf, so the wiring makes Cs/Cf
+0.37 % larger than drawn on the P side and 0.19 % on the N side, about 0.19 % and 0.10 % of stage gain.
 
 Every figure in the table is from the extracted layout. The core's come from `signoff run signoff/core.toml`
 and `signoff extract signoff/core.toml core`, the bootstrap's from the same commands on a configuration that
@@ -171,7 +175,7 @@ in both modes) is about 3° below that of the schematic with its estimated wire 
 
 | pm_diff_core | tt | ss 1.08 V 85 C | ss 1.08 V 0 C | ff 1.32 V 0 C |
 |---|---|---|---|---|
-| Extracted core | 77.7° | 77.9° | 76.9° | 76.4° |
+| Extracted core | 77.6° | 77.8° | 76.9° | 76.3° |
 | Schematic with estimated wire loads | 80.3° | 80.9° | 79.5° | 78.7° |
 
 The schematic row was run by `signoff run signoff/core.toml --only spec` on the commit before the drawing,

@@ -19,7 +19,7 @@ in the Cs and Cf row, which brought outp and the CMFB plates into the channel of
 - Each net's spine now sits near the middle of its pins, and the tracks of a channel are packed by left edge,
   so a track is only as long as its pins need.
 - The summing, sampling and Cf-plate nets and the four input lines are quiet nets. No other track runs beside
-  one along its span, and other spines keep 3 um from its spine.
+  one along its span (none within two tracks of a summing node), and other spines keep 3 um from its spine.
 - The CMFB and vcmi capacitors left the Cs and Cf row for the switch row, and the top-plate switches sit
   between the two Cs and Cf arrays, so the summing nodes appear only in that row's channel and at the pair's
   gates.
@@ -29,6 +29,6 @@ in the Cs and Cf row, which brought outp and the CMFB plates into the channel of
   gate channel, ran 33 um beside the vss track at the top of the capacitors' channel and carried 3 fF more than
   sum_p, since the neighbour rule holds only within a channel.
 
-The extraction of the changed core gives 2.11 pF in all and 26.7 fF to 26.8 fF on each summing node, none of it to an
-input line or to outp. Each input line couples to samp_p and samp_n within 1.1 fF of each other. Its worst
-pm_diff_core is 76.4° at ff_cold (same command).
+The extraction of the changed core gives 2.11 pF in all and 25.6 fF and 26.3 fF on the summing nodes, none of
+it to an input line or to outp. Each input line couples to samp_p and samp_n within 1.1 fF of each other. Its
+worst pm_diff_core is 76.3° at ff_cold (same command).
