@@ -369,8 +369,8 @@ def bootstrap(layout, circuits):
 
 
 # CORE
-# Nets that no other net may run beside: the summing nodes, the capacitors' bottom plates and the input
-# lines, so that the disconnected pair couples into both sides alike.
+# Nets that no other net may run beside, with the empty tracks kept on each side: the summing nodes, the
+# capacitors' bottom plates and the input lines, so that the disconnected pair couples into both sides alike.
 QUIET = {"sum_p": 2, "sum_n": 2, "samp_p": 1, "samp_n": 1, "xmd_cfb_p": 1, "xmd_cfb_n": 1,
          "inp_res": 1, "inn_res": 1, "inp_sen": 1, "inn_sen": 1}
 
