@@ -123,6 +123,65 @@ Three block targets of the lazmdac architecture (section Blocks) are missed and 
 - The bootstrap's small enable-logic nodes overshoot vdd + 50 mV by 45 mV to 100 mV for up to 110 ps an edge.
   No device on a boosted node does (design note "Bootstrap: edge overshoot on the enable logic").
 
+## Layout
+
+The core is drawn by a klayout.db script from the kit's PCells, one transistor or capacitor at a time, with
+the sizes and nets read from the blocks' SPICE files (`make layout` writes build/gds/core.gds and
+build/gds/bootstrap.gds). The bootstrap is a cell of its own, placed twelve times in the core and written to a
+GDS of its own for the sense. Every port of the core is a labelled pin on its Metal4 spine in the top cell.
+
+The devices stand in rows. Each row has a Metal3 channel below it for the gates and one above it for the other
+terminals, and a net that meets more than one channel, or a port, is joined on a Metal4 spine near the middle
+of its pins. The items of a row stand with their tops in line, and one empty track separates each channel from
+the next. From the bottom the rows are:
+
+| Row | Holds |
+|---|---|
+| 1 | the twelve bootstraps, P side on the left |
+| 2 | the PMOS and NMOS switches of each side, mirrored, with the CMFB sense and 1 pF vcmi capacitors between them |
+| 3 | each side's Cs and Cf units in S F F S order between two dummy units with both plates on vss, the two arrays mirrored about the top-plate switches |
+| 4 | the OTA's NMOS: each input device in four parts, interdigitated ABBA BAAB between the halves of the tail, with the cascodes and boosters of each side mirrored outside |
+| 5 | the OTA's PMOS loads, cascodes and boosters, mirrored |
+
+The summing nodes appear only in the channel above the capacitors and at the input pair's gates. The summing,
+sampling and Cf-plate nets and the four input lines are quiet nets: no other track runs beside one (no other
+within two tracks of a summing node), and other spines keep 3 um from its spine. A device added to a block's SPICE is drawn at the end of its kind's row, so
+a change of the OTA's sizes or an added capacitor needs no edit of the script.
+
+| Figure | Value |
+|---|---|
+| Core, bounding box | 148.3 um x 149.1 um, 22 110 um² |
+| Bootstrap cell, bounding box | 11.2 um x 46.4 um, 519 um² |
+| DRC errors, kit's KLayout deck | 0 (core and bootstrap) |
+| LVS, Magic extraction and netgen | match (core and bootstrap) |
+| Extracted wiring capacitance of the core | 2.11 pF |
+| sum_p / sum_n wiring capacitance | 25.6 / 26.3 fF, none of it to an input line or an output |
+| Summing node to samp and to the Cf plate, P side / N side | 3.05 and 2.30 fF / 2.75 and 2.36 fF |
+| Input line to samp_p and samp_n, residue pair | inp_res 1.62 and 1.41 fF, inn_res 0.95 and 0.92 fF |
+| Input line to samp_p and samp_n, sensor pair | inp_sen 1.94 and 0.91 fF, inn_sen 0.66 and 1.05 fF |
+| Bootstrap's top / gate / bottom wiring capacitance | 9.5 / 18.0 / 27.5 fF (8.0 fF of it between gate and bottom) |
+
+The summing node's coupling to samp adds to Cs and that to the Cf plate adds to Cf, so the wiring makes Cs/Cf
+0.37 % larger than drawn on the P side and 0.19 % on the N side, about 0.19 % and 0.10 % of stage gain.
+
+Every figure in the table is from the extracted layout. The core's come from `signoff run signoff/core.toml`
+and `signoff extract signoff/core.toml core`, the bootstrap's from the same commands on a configuration that
+lists the bootstrap alone. A net's figure adds the capacitors of the extracted netlist on that net, and a
+coupling holds wiring only, since the switches' own capacitances are in their models.
+
+The differential phase margin of the extracted core in phi2 (core_stability, worst of tail codes 0 and 15
+in both modes) is about 3° below that of the schematic with its estimated wire loads. The worst case is code
+15 in the 10-bit mode at every corner.
+
+| pm_diff_core | tt | ss 1.08 V 85 C | ss 1.08 V 0 C | ff 1.32 V 0 C |
+|---|---|---|---|---|
+| Extracted core | 77.6° | 77.8° | 76.9° | 76.3° |
+| Schematic with estimated wire loads | 80.3° | 80.9° | 79.5° | 78.7° |
+
+The schematic row was run by `signoff run signoff/core.toml --only spec` on the commit before the drawing,
+whose core still held its estimated wire loads. The plot in doc/core_layout.png is made from the GDS by
+`make layout-png`.
+
 ## Circuit
 
 | Block | Content |
