@@ -6,6 +6,9 @@ CONFIG  := signoff/lazmdac.toml
 CORE    := signoff/core.toml
 BENCHES := stage feedthrough_10b feedthrough_8b bias_open search
 
+# the stage bench, not the logic library, is the default goal
+.DEFAULT_GOAL := all
+
 include mk/rtl.mk
 include mk/layout.mk
 
@@ -67,7 +70,7 @@ define block_bench
 endef
 
 switch-ron: $(SPICEINIT)
-	$(call block_bench,switch_ron)
+	$(call corner_bench,switch_ron,ss,wcs,1.08,0)
 
 comparator-decision: $(SPICEINIT)
 	$(call block_bench,comparator_decision)

@@ -1,8 +1,7 @@
 bootstrapped switch on-resistance
-.param vdd=1.08
-.lib cornerMOSlv.lib mos_ss
-.lib cornerCAP.lib cap_wcs
-.temp 0
+.param vdd=1.2
+.lib cornerMOSlv.lib mos_tt
+.lib cornerCAP.lib cap_typ
 .include ../spice/bootstrap.sp
 .option method=gear reltol=1e-4
 
@@ -84,5 +83,7 @@ let ron_max_ohm = max(ron_max_ohm, ron_w4l035_ohm)
 let ron_max_ohm = max(ron_max_ohm, ron_w4l060_ohm)
 let ron_max_ohm = max(ron_max_ohm, ron_w4l085_ohm)
 print ron_max_ohm
+let ron_w4_max_ohm = max(ron_w4l035_ohm, max(ron_w4l060_ohm, ron_w4l085_ohm))
+print ron_w4_max_ohm
 .endc
 .end
