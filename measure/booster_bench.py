@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-NETWORK = ROOT / "bench/stability.sp"
+NETWORK = ROOT / "bench/booster_network.sp"
 ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|singular matrix", re.M)
 
 # loop net, cascode whose gate it drives, booster family
@@ -247,8 +247,26 @@ def worst(figures):
 
 # RUNS
 
+def schematic_cells(netlist):
+    """The OTA's lines, and the includes that the network needs beyond the netlist.
+
+    A drawn core reaches the netlist flat, with no ota or cmfb inside, so those two then come from their
+    schematics and the loops are measured on the schematic OTA."""
+    try:
+        return subckt_text(netlist), []
+    except BenchError:
+        pass
+    extra = []
+    try:
+        subckt_text(netlist, "cmfb")
+    except BenchError:
+        extra.append(f".include {ROOT / 'spice/cmfb.sp'}")
+    return subckt_text(ROOT / "spice/ota.sp"), extra
+
+
 def simulate(folder, header, netlist, net, cascode):
-    probe = probe_copy(subckt_text(netlist), net, cascode)
+    ota, extra = schematic_cells(netlist)
+    probe = "\n".join([*extra, probe_copy(ota, net, cascode)])
     deck = Path(folder) / f"booster_{net}.sp"
     deck.write_text(deck_text(header, netlist, probe, net))
     try:
