@@ -57,7 +57,7 @@ $(SPICEINIT):
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $@
 	echo "set num_threads=1" >> $@
 
-.PHONY: switch-ron comparator-decision sense-threshold sense-preamp-threshold sense-preamp sense-offset ota-gain ota-gain-cm bias-code subdac-wait booster-pm cm-code-step
+.PHONY: switch-ron comparator-decision sense-threshold sense-preamp sense-offset ota-gain ota-gain-cm bias-code subdac-wait booster-pm cm-code-step
 
 define block_bench
 	sed 's|\.\./spice/|$(CURDIR)/spice/|g' bench/$(1).sp > $(REVIEW_DIR)/$(1).sp
@@ -73,10 +73,6 @@ comparator-decision: $(SPICEINIT)
 
 sense-threshold: $(SPICEINIT)
 	$(call block_bench,sense_threshold)
-
-# The differential sense (spice/sense_preamp.sp) is a candidate for the sense cell, not yet in the stage
-sense-preamp-threshold: $(SPICEINIT)
-	$(call block_bench,sense_preamp_threshold)
 
 sense-preamp: $(SPICEINIT)
 	$(call block_bench,sense_preamp)

@@ -8,7 +8,7 @@ sense preamplifier gain, time constant and lag
 .lib cornerCAP.lib cap_typ
 .temp 27
 .include ../spice/bootstrap.sp
-.include ../spice/sense_preamp.sp
+.include ../spice/sense.sp
 .option method=gear reltol=1e-4
 
 * SUPPLIES AND REFERENCES
@@ -36,7 +36,7 @@ Vclk clk 0 0
 Ven en_source 0 pwl(0 0 0.2n 0 0.28n {vdd})
 Ren en_source en 200
 
-Xsense outp outn vrefp vrefn vcm pol rst clk en q vdd vss sense_preamp
+Xsense outp outn vrefp vrefn vcm pol rst clk en q vdd vss sense
 Cq q 0 10f
 
 .tran 5p 9n

@@ -94,7 +94,7 @@ take most of it.
 | `make rtl-smoke` | the controller alone in ngspice through d_cosim |
 | `make stimulus` | rewrites the benches' generated sources from measure/plan.py |
 | `make ota-gain`, `make ota-gain-cm` | the amplifier's A0 and headroom at ss, and A0 at both code ends with the output common mode at either edge of its 25 mV budget, at every corner |
-| `make switch-ron`, `make bias-code`, `make comparator-decision`, `make sense-threshold`, `make sense-offset` | block benches of the review, each printing its figures |
+| `make switch-ron`, `make bias-code`, `make comparator-decision`, `make sense-threshold`, `make sense-preamp`, `make sense-offset` | block benches of the review, each printing its figures |
 | `make subdac-wait` | inputs 1 mV and 0.1 mV from each sub-ADC threshold after an opposite decision, at tt and ss_cold |
 | `make cm-code-step` | the phi2 common mode through code steps 15 to 0 and 0 to 15 at tt, ss_hot and ff_cold |
 | `make booster-pm` | the phase margin of each gain-boost loop at every corner |
