@@ -132,9 +132,10 @@ XL19 p1n s_pren_b vdd vss drivers_buf
 XL20 s_flip zero calb dacz vdd vss drivers_and3
 
 * SENSE CONTROL
-* The sense autozero must open before phi2 moves the residue, so its reset ends with phi1e, while the
-* presets still hold the outputs. Taken from phi1 it raced phi2 and lost the first 80 mV of every step.
-XC1 s_top l_cal sns_rst vdd vss drivers_and2
+* The sense autozero must open while the presets alone hold the outputs. The next stage's sampling
+* switches close 0.4 ns after the tick 2 edge and take the outputs about 0.17 V towards zero, so the reset
+* ends two gates after ph1 from the logic. Ended with phi1e it opened after that share at every corner.
+XC1 l_ph1 l_cal sns_rst vdd vss drivers_and2
 XC2 l_strobe sns_clk vdd vss drivers_buf
 XC3 l_pol sns_pol vdd vss drivers_buf
 * the sense draws current only through a tested period
