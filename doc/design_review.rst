@@ -211,10 +211,10 @@ and the repairs below come from that reading.
    * - The sense path was single-ended up to its latch, so a +50 mV common-mode move during the step moved
        its threshold by 50 mV at tt, and at ss every step passed.
      - Serious
-     - A differential candidate (two stages with tails, offsets stored after each, drawing current only in a
-       tested period) holds its threshold within 2.7 mV in its block bench. It is not in the stage yet, and
-       the item stays open. The stage converts at tt with the inverter cell now that the common mode holds.
-     - ``make sense-preamp-threshold`` for the candidate, ``make sense-threshold`` for the cell in the stage
+     - The sense is now differential (two stages with tails, offsets stored after each, drawing current only
+       in a tested period) and holds its threshold within 2.7 mV in its block bench. Its reset ends two gates
+       after ph1, before the next stage's sampling share reaches the preset outputs.
+     - ``make sense-threshold``, ``make sense-preamp``, function and function_tt
    * - CI was headed past its time: a converting stage run took 1117 s alone, and the whole run about 30
        stage-run equivalents.
      - Serious

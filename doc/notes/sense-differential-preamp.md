@@ -1,9 +1,10 @@
-# Sense: a differential preamplifier ahead of the latch (candidate)
+# Sense: a differential preamplifier ahead of the latch
 
-The cell below is spice/sense_preamp.sp, a candidate for the sense. It is not in the stage yet: the stage
-still uses the inverter cell (spice/sense.sp), and the candidate has been run only in its block benches
-(`make sense-preamp-threshold`, `make sense-preamp`) and in one short stage deck before the common-mode loop
-was mended. The figures below come from those runs, on the schematic.
+The cell below is the sense (spice/sense.sp). It was first kept beside the inverter cell as a candidate and
+run only in its block benches and in one short stage deck before the common-mode loop was mended. It
+replaced the inverter cell together with a new end of the sense reset (design note "Sense: the autozero
+stored the next stage's share, and the stop at ss 85 C"). Unless a run says otherwise, the figures below
+come from the candidate's runs, on the schematic, with the reset as the block benches give it.
 
 ## What failed
 
@@ -12,7 +13,7 @@ In the stage both summing nodes fell 11 mV to 15 mV during a tested step and the
 -4 mV where +11 mV was expected, so codes 14 and 15 (steps of 0.785 V against 0.76 V) did not pass. The
 block bench stepped the outputs at a fixed common mode and passed.
 
-The candidate's threshold bench (bench/sense_preamp_threshold.sp) also runs the step as the stage gives it: the presets hold the outputs through
+The threshold bench (bench/sense_threshold.sp, `make sense-threshold`) also runs the step as the stage gives it: the presets hold the outputs through
 1.5 kohm until phi1 ends (5.26 ns), the amplifier then takes them through 200 ohm, moves their common mode
 by -50 mV or +50 mV during its 1 ns fast step, and ramps the residue at 29 mV/ns through the strobe. The
 figure is the step measured at the outputs from the end of the autozero to the strobe, less 400 mV, so
@@ -77,7 +78,7 @@ ramp moves the threshold by 1.9 mV to 3.0 mV against the plain cases (2.6 mV to 
 is the lag the whole sense reads the 29 mV/ns residue with: the latch decides about 0.1 ns after clk rises,
 which takes back part of the preamplifier's lag.
 
-bench/sense_preamp.sp ( residue to latch inputs, reference step off):
+bench/sense_preamp.sp (`make sense-preamp`, residue to latch inputs, reference step off):
 
 | Corner | gain | step time constant (63 %) | ramp lag | current with en high |
 |---|---|---|---|---|
@@ -90,7 +91,7 @@ At the ss corners the ramp lag exceeds the step time constant: the loads' respon
 the 63 % point does not see. With en low the sense draws 0.55 uA to 0.69 uA (threshold bench at the four corners, run before the
 second stage's current was raised; en low turns that stage off as well).
 
-Offset (bench/sense_offset.sp with the candidate in place of the inverter cell, at tt, seeds 1 to 24): 1.55 mV sigma, mean -0.22 mV, largest 2.97 mV. The
+Offset (bench/sense_offset.sp, at tt, seeds 1 to 24): 1.55 mV sigma, mean -0.22 mV, largest 2.97 mV. The
 shift, which moves both thresholds together, is -1.50 mV mean (the trim) and 1.39 mV sigma (capacitor
 ratio). With the inverter cell's latch sizes and the latch inputs at vrefp without the kick capacitors,
 sigma was about 3 mV.
@@ -106,7 +107,10 @@ the strobe), the presets reach only -+0.15 V to -+0.24 V and the steps at the st
 
 ## Open
 
-- A pass in the stage is not shown yet: it needs the common-mode loop that is being mended elsewhere.
+- In the stage the cell calibrates only with the reset that ends two gates after ph1 (design note "Sense:
+  the autozero stored the next stage's share, and the stop at ss 85 C").
+- The first tested period after en rises reported settled at ss 85 C with the residue 0.2 V short, while
+  the latch inputs were still slewing at the strobe.
 - The offset has 0.45 mV of margin. The latch still contributes about 5 mV / 3.6 at tt, and the kick
   through C2 with the stored offsets about as much; a third stage or a lower-offset latch would buy margin
   at the cost of lag.

@@ -17,3 +17,9 @@ which left the comparator short of its 0.76 V step for every code.
 
 The reset ends with phi1e, 0.18 ns before phi1 falls. The presets still hold the outputs then, so the
 autozero captures the preset level and opens before phi2 starts.
+
+## Later change
+
+Ended with phi1e, the reset still came after the next stage's sampling switches had closed and shared the
+preset outputs with their reset capacitors. It now ends two gates after ph1 from the logic (design note
+"Sense: the autozero stored the next stage's share, and the stop at ss 85 C").

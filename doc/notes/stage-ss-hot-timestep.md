@@ -1,26 +1,33 @@
-# Stage: the transient stops at ss 1.08 V 85 C (open)
+# Stage: the transient stops at ss 1.08 V 85 C
 
-## What fails
+## What failed
 
-At ss, 1.08 V, 85 C the stage bench stops at 1.21 us with "timestep too small" (time step 6e-21 s, no node
-named), so the corner gives no stage figure. The stop is the same with rshunt = 1e12 ohm on every node. The
-waveform up to the stop puts it in period 45 of the 10-bit segment, the second tested period of the fourth
-search step, about 0.7 ns after the sense comparator's strobe. The outputs are then at 0.43 V and 0.81 V,
+At ss, 1.08 V, 85 C the stage bench stopped at 1.21 us with "timestep too small" (time step 6e-21 s, no node
+named), so the corner gave no stage figure. The stop was the same with rshunt = 1e12 ohm on every node. The
+waveform up to the stop put it in period 45 of the 10-bit segment, the second tested period of the fourth
+search step, about 0.7 ns after the sense comparator's strobe. The outputs were then at 0.43 V and 0.81 V,
 settled, and the preceding tested periods of that step ran normally.
 
-Mismatch sample 10 at tt stops at the same place (1.21 us), and sample 5 at 17.97 us, in the tick-3 strobe
+Mismatch sample 10 at tt stopped at the same place (1.21 us), and sample 5 at 17.97 us, in the tick-3 strobe
 of a tested period of the monitor-mode search (period 39 of that segment). The search bench's deck at ss_hot,
-which is the stage deck without the mode change, stops at the same instant.
+which is the stage deck without the mode change, stopped at the same instant. tt, ss 1.08 V 0 C and
+ff 1.32 V 0 C ran to the end with the same netlist and options (method gear, reltol 1e-3, xtrtol 7).
 
-## What is known
+## What was found
 
-- tt, ss 1.08 V 0 C and ff 1.32 V 0 C run to the end with the same netlist and options
-  (method gear, reltol 1e-3, xtrtol 7).
-- The sense comparator's supply header is switched off by its own decision (the active latch), while the
-  autozeroed inverters that it cuts drive the StrongARM's inputs. That loop acts exactly while the latch
-  regenerates, so it is the first suspect.
+- The stage deck run only to 1.25 us at ss_hot shows the stop in 5 minutes, at 1.21041 us. The fourth step
+  tests code 10, after codes 7 (failed), 11 (passed) and 9 (failed).
+- The inverter cell's StrongARM was regenerating slowly when the run stopped: 0.65 ns after clk its inputs
+  sat at 0.39 V and 0.44 V and its outputs at 0.96 V and 0.82 V. The header was still on, so the loop
+  through the active latch had not acted yet.
+- The differential sense runs through the same instant at ss_hot, each latch deciding within 0.24 ns of
+  clk, but it failed every code there, because the sense autozero stored part of the next stage's sampling
+  share as the preset.
 
-## Next steps
+The cause, the fix and the short-deck runs are in the design note "Sense: the autozero stored the next
+stage's share, and the stop at ss 85 C".
 
-Rerun the ss_hot stage deck to 1.2 us with the sense's internal nodes saved, and try the differential sense
-with a tail, which has no such loop.
+## Results
+
+The stage and search figures after the fix are in the datasheet. Mismatch samples 5 and 10 have not been
+rerun.
