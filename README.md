@@ -56,10 +56,15 @@ other corners of those rows stand in the CI log only.
 | model_agreement, sndr_monitor, logic_bench | | not built | | pending |
 | flow_setup, flow_hold, flow_route, power goal | | not built | | pending |
 
-At ss 1.08 V 85 C, and in mismatch samples 5 and 10 at tt, the stage transient stops with "timestep too
-small" at a strobe of the sense comparator during a search, so those runs give no stage figure (design note
-"Stage: the transient stops at ss 1.08 V 85 C (open)"). At tt the stage
-calibrates to code 10 in the 10-bit mode and code 9 in the monitor mode.
+At ss 1.08 V 85 C, and in mismatch samples 5 and 10 at tt, that run's stage transient stopped with
+"timestep too small" at a strobe of the inverter sense during a search, so those runs gave no stage figure.
+The sense is now differential and its reset ends two gates after ph1 (design note "Sense: the autozero
+stored the next stage's share, and the stop at ss 85 C"). Single runs since then (`signoff sim
+signoff/lazmdac.toml stage --corner C --samples 0`, schematic) give 0 failures at tt and at ss 1.08 V 85 C,
+with residue errors of 0.247 % FS and 0.119 % FS at tt and 0.271 % FS and 0.249 % FS at ss 1.08 V 85 C
+(40 MS/s, 2.5 MS/s), and calibration in 56.63 clocks at both. At tt the stage calibrates to code 10 in the
+10-bit mode and code 9 in the monitor mode, and at ss 1.08 V 85 C to codes 11 and 9. The other corners and
+the mismatch samples are not rerun with the new sense.
 
 ## Run times
 

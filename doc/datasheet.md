@@ -66,23 +66,27 @@ done stays low and the stage stops until pd or mode changes.
 
 ## Stage results
 
-The stage converts in both modes on the schematic at tt, ss 1.08 V 0 C and ff 1.32 V 0 C: the search finds a
-code, done rises 56.6 periods after pd or the mode change, and every decision and residue of the step
-sequence is within its limits. At ss 1.08 V 85 C the stage transient stops at 1.21 us with "timestep too
-small" while the sense comparator regenerates in the fourth step of the 10-bit search, so that corner gives
-no stage figure yet. The README's results table gives every row from the CI run, with its worst corner.
+The stage converts in both modes on the schematic at all four corners, two of them run before the sense
+changed (see below): the search finds a code, done rises 56.6 periods after pd or the mode change, and
+every decision and residue of the step sequence is within its limits. The README's results table gives every row from the CI run, with its worst corner.
 
-| Figure | tt | ss 1.08 V 0 C | ff 1.32 V 0 C |
-|---|---|---|---|
-| Calibrated code, 10-bit mode | 10 | 11 | 9 |
-| Calibrated code, monitor mode | 9 | 9 | 8 |
-| Supply power at 40 MS/s after calibration | 0.272 mW | 0.264 mW | 0.281 mW |
-| Supply power at 2.5 MS/s after calibration | 15.6 uW | 12.9 uW | 16.6 uW |
-| Worst phi2 common-mode error of the tested periods, 10-bit / monitor | 20.7 / 22.8 mV | 26.2 / 21.2 mV | 26.7 / 34.4 mV |
+| Figure | tt | ss 1.08 V 85 C | ss 1.08 V 0 C | ff 1.32 V 0 C |
+|---|---|---|---|---|
+| Calibrated code, 10-bit mode | 10 | 11 | 11 | 9 |
+| Calibrated code, monitor mode | 9 | 9 | 9 | 8 |
+| Worst residue error, 40 MS/s / 2.5 MS/s | 0.247 / 0.119 % FS | 0.271 / 0.249 % FS | | |
+| Supply power at 40 MS/s after calibration | 0.272 mW | 0.267 mW | 0.264 mW | 0.281 mW |
+| Supply power at 2.5 MS/s after calibration | 15.6 uW | 13.4 uW | 12.9 uW | 16.6 uW |
+| Worst phi2 common-mode error of the tested periods, 10-bit / monitor | 20.8 / 23.5 mV | 91.2 / 20.9 mV | 26.2 / 21.2 mV | 26.7 / 34.4 mV |
 
-These figures are from the schematic, run by `signoff sim signoff/lazmdac.toml stage --corner C --samples 0`
-on 22 December 2026 before the step sequence lost its ramp (the CI run's figures are in the README). The
-logic's bias power is not included, and ibias is sourced by the bench.
+These figures are from the schematic, run by `signoff sim signoff/lazmdac.toml stage --corner C --samples 0`.
+The tt and ss 1.08 V 85 C columns come from the runs after the sense became differential and its reset was
+moved (design note "Sense: the autozero stored the next stage's share, and the stop at ss 85 C"). The
+ss 1.08 V 0 C and ff 1.32 V 0 C columns come from the runs of 22 December 2026 with the inverter sense,
+before the step sequence lost its ramp, and are not rerun. At ss 1.08 V 85 C the 91.2 mV is the second
+tested period of the code-7 step, whose full-scale step the common-mode loop does not follow at that
+code; the steps at codes 9 to 11 stay within 22.1 mV. The logic's bias power is not included, and ibias is
+sourced by the bench.
 
 The feedthrough benches drive the analog stage from bench sources at the logic's timing, with no calibration
 cycles, first at the top tail code and then at code 0, and each copy has its own reference network. Both
