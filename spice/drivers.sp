@@ -134,7 +134,7 @@ XL20 s_flip zero calb dacz vdd vss drivers_and3
 * SENSE CONTROL
 * The sense autozero must open while the presets alone hold the outputs. The next stage's sampling
 * switches close 0.4 ns after the tick 2 edge and take the outputs about 0.17 V towards zero, so the reset
-* ends two gates after ph1 from the logic. Ended with phi1e it opened after that share at every corner.
+* ends two gates after ph1 from the logic. Ended with phi1e it opened after that share at tt and ss 85 C.
 XC1 l_ph1 l_cal sns_rst vdd vss drivers_and2
 XC2 l_strobe sns_clk vdd vss drivers_buf
 XC3 l_pol sns_pol vdd vss drivers_buf
