@@ -44,6 +44,10 @@ tt, schematic, run in parallel, about 22 minutes each):
 | tested common-mode error, 10-bit / monitor | 20.8 / 23.5 mV | 91.2 / 20.9 mV | 25 mV |
 | calibrated code, 10-bit / monitor | 10 / 9 | 11 / 9 | |
 
+The search bench at ss_hot now runs to its end as well (`signoff sim signoff/lazmdac.toml search --corner
+ss_hot --samples 0`, schematic): the search finds code 10, the sweep's lowest passing code is 10, and code
+0 fails.
+
 The 91.2 mV at ss_hot is the second tested period of the code-7 step. The short deck with the inverter
 sense showed the same common mode there (0.696 V at that strobe), so it belongs to the common-mode loop and
 not to the sense. Mismatch samples 5 and 10, ss_cold and ff_cold have not been rerun with the new sense.
