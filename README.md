@@ -63,8 +63,9 @@ stored the next stage's share, and the stop at ss 85 C"). Single runs since then
 signoff/lazmdac.toml stage --corner C --samples 0`, schematic) give 0 failures at tt and at ss 1.08 V 85 C,
 with residue errors of 0.247 % FS and 0.119 % FS at tt and 0.271 % FS and 0.249 % FS at ss 1.08 V 85 C
 (40 MS/s, 2.5 MS/s), and calibration in 56.63 clocks at both. At tt the stage calibrates to code 10 in the
-10-bit mode and code 9 in the monitor mode, and at ss 1.08 V 85 C to codes 11 and 9. The other corners and
-the mismatch samples are not rerun with the new sense.
+10-bit mode and code 9 in the monitor mode, and at ss 1.08 V 85 C to codes 11 and 9. The search bench at
+ss 1.08 V 85 C finds code 10, as its sweep does, and code 0 fails. The other corners and the mismatch
+samples are not rerun with the new sense.
 
 ## Run times
 
