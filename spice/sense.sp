@@ -56,7 +56,7 @@ XCth_b sum_b step_b cap_cmim w=5.452u l=5.452u
 
 * ENABLE AND BIAS
 * The preamplifier and its bias draw current only while en is high. The reference current sets the
-* tails at 6 and 8 times its value and the PMOS loads' current sources at 0.8 of each side's current.
+* tails at 6 and 9 times its value and the PMOS loads' current sources at 0.8 of each side's current.
 * The second stage runs at more current because the latch inputs load it.
 XMenbp en_b en vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 XMenbn en_b en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
@@ -105,11 +105,11 @@ XC1b in2_b o1_b cap_cmim w=5.1u l=5.1u
 * Its inputs are restored to vrefp by the autozero, so the first stage's offset stays on C1.
 XM2a o2_a in2_a t2 vss sg13_lv_nmos w=4u l=0.13u ng=2
 XM2b o2_b in2_b t2 vss sg13_lv_nmos w=4u l=0.13u ng=2
-XMt2 t2 nbias vss vss sg13_lv_nmos w=16u l=0.2u ng=4
-XM2da o2_a o2_a vdd vdd sg13_lv_pmos w=1.73u l=0.13u ng=1
-XM2db o2_b o2_b vdd vdd sg13_lv_pmos w=1.73u l=0.13u ng=1
-XM2sa o2_a pbias vdd vdd sg13_lv_pmos w=4.2u l=0.3u ng=1
-XM2sb o2_b pbias vdd vdd sg13_lv_pmos w=4.2u l=0.3u ng=1
+XMt2 t2 nbias vss vss sg13_lv_nmos w=18u l=0.2u ng=4 $ 9 times the reference for 0.126 ns at ss 85 C
+XM2da o2_a o2_a vdd vdd sg13_lv_pmos w=1.95u l=0.13u ng=1
+XM2db o2_b o2_b vdd vdd sg13_lv_pmos w=1.95u l=0.13u ng=1
+XM2sa o2_a pbias vdd vdd sg13_lv_pmos w=4.73u l=0.3u ng=1
+XM2sb o2_b pbias vdd vdd sg13_lv_pmos w=4.73u l=0.3u ng=1
 * crossed, so lat_a falls as sum_a rises, as the inverters did
 XC2a lat_a o2_b cap_cmim w=9u l=9u
 XC2b lat_b o2_a cap_cmim w=9u l=9u
