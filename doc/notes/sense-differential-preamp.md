@@ -57,8 +57,9 @@ millivolts and its decision depended on it. The ramp added the inverters' 0.35 n
 - The preamplifier and its bias draw current only while en is high.
 - Cth is trimmed to 5.452 um (1.4 mV) so that the ramp cases, which read 2 mV to 3 mV high, and the
   plain cases sit on either side of 360 mV.
-- The second stage runs at 8 times the reference current against the first stage's 6, since the latch
-  inputs load it: the preamplifier's time constant at ss 85 C went from 0.158 ns to 0.131 ns.
+- The second stage runs at 9 times the reference current against the first stage's 6, since the latch
+  inputs load it: the preamplifier's time constant at ss 85 C went from 0.158 ns at 6 times to 0.131 ns
+  at 8 times and 0.126 ns at 9 times, within the review's 0.13 ns.
 
 ## Results
 
@@ -71,6 +72,10 @@ Threshold bench (mV, 360 nominal; stage cases with the release, the common-mode 
 | ss 1.08 V 0 C | 357.3, 357.3 | 359.2, 359.2 | 360.4, not run |
 | ff 1.32 V 0 C | 359.3, 359.3 | 361.2, 361.1 | 361.4, not run |
 
+With the second stage at 9 times the bench gives 359.3, 361.5 and 362.0 mV at tt and 358.8, 361.2 and
+361.6 mV at ss 85 C (plain, cm -50 mV, cm +50 mV), the positive and negative cases
+within 0.1 mV of each other. The table's rows are from the runs at 8 times.
+
 The worst is 2.7 mV from nominal (plain, ss 0 C). The ss 0 C, ff 0 C and part of the tt rows come from
 the bisection runs in the logs, since the runs were stopped from outside before the last case; the missing
 cases mirror the positive ones, which agree with their negative twins to 0.1 mV wherever both ran. The
@@ -80,20 +85,25 @@ which takes back part of the preamplifier's lag.
 
 bench/sense_preamp.sp (`make sense-preamp`, residue to latch inputs, reference step off):
 
-| Corner | gain | step time constant (63 %) | ramp lag | current with en high |
-|---|---|---|---|---|
-| tt | 3.63 | 0.137 ns | 0.135 ns | 622 uA |
-| ss 1.08 V 85 C | 2.74 | 0.131 ns | 0.199 ns | 395 uA |
-| ss 1.08 V 0 C | 3.58 | 0.130 ns | 0.206 ns | 409 uA |
-| ff 1.32 V 0 C | 3.85 | 0.110 ns | 0.106 ns | 931 uA |
+| Corner | second stage | gain | step time constant (63 %) | ramp lag | current with en high |
+|---|---|---|---|---|---|
+| tt | 9 times | 3.63 | 0.134 ns | 0.132 ns | 653 uA |
+| ss 1.08 V 85 C | 9 times | 2.67 | 0.126 ns | 0.191 ns | 417 uA |
+| tt | 8 times | 3.63 | 0.137 ns | 0.135 ns | 622 uA |
+| ss 1.08 V 85 C | 8 times | 2.74 | 0.131 ns | 0.199 ns | 395 uA |
+| ss 1.08 V 0 C | 8 times | 3.58 | 0.130 ns | 0.206 ns | 409 uA |
+| ff 1.32 V 0 C | 8 times | 3.85 | 0.110 ns | 0.106 ns | 931 uA |
+
+The 9 times rows are from bench/sense_preamp.sp at tt and at ss 85 C. The ss 0 C and
+ff 0 C rows have not been rerun since the second stage's current was raised from 8 times.
 
 At the ss corners the ramp lag exceeds the step time constant: the loads' response has a slow part that
 the 63 % point does not see. With en low the sense draws 0.55 uA to 0.69 uA (threshold bench at the four corners, run before the
 second stage's current was raised; en low turns that stage off as well).
 
-Offset (bench/sense_offset.sp, at tt, seeds 1 to 24): 1.55 mV sigma, mean -0.22 mV, largest 2.97 mV. The
-shift, which moves both thresholds together, is -1.50 mV mean (the trim) and 1.39 mV sigma (capacitor
-ratio). With the inverter cell's latch sizes and the latch inputs at vrefp without the kick capacitors,
+Offset (`make sense-offset`, bench/sense_offset.sp, at tt, seeds 1 to 30, second stage at 8 times):
+1.49 mV sigma, mean -0.20 mV, largest 2.97 mV. The shift, which moves both thresholds together, is
+-1.51 mV mean (the trim) and 1.31 mV sigma (capacitor ratio). The record has not been rerun at 9 times. With the inverter cell's latch sizes and the latch inputs at vrefp without the kick capacitors,
 sigma was about 3 mV.
 
 The load on each output is the divider as before, Cin in series with Cth and the first stage's gate:
@@ -111,9 +121,9 @@ the strobe), the presets reach only -+0.15 V to -+0.24 V and the steps at the st
   the autozero stored the next stage's share, and the stop at ss 85 C").
 - The first tested period after en rises reported settled at ss 85 C with the residue 0.2 V short, while
   the latch inputs were still slewing at the strobe.
-- The offset has 0.45 mV of margin. The latch still contributes about 5 mV / 3.6 at tt, and the kick
+- The offset has 0.5 mV of margin against 2 mV sigma. The latch still contributes about 5 mV / 3.6 at tt, and the kick
   through C2 with the stored offsets about as much; a third stage or a lower-offset latch would buy margin
   at the cost of lag.
-- The step time constant at ss 85 C is 0.131 ns against 0.13 ns, and the preamplifier alone lags a ramp
-  by 0.2 ns at the ss corners; the sense as a whole reads the ramp within 3 mV.
+- The step time constant at ss 85 C is 0.126 ns against 0.13 ns, and the preamplifier alone lags a ramp
+  by 0.19 ns to 0.21 ns at the ss corners; the sense as a whole reads the ramp within 3 mV.
 - The preamplifier draws 0.4 mA to 0.9 mA, but only in tested periods.
