@@ -110,11 +110,15 @@ loads, no mismatch unless stated), run by the bench named beside it.
 | OTA | A0 at outputs of 0.40 V and 0.80 V, codes 0 / 15, output common mode 0.575 V (0.625 V) | 72.3 / 66.8 dB (75.8 / 70.6 dB) | 76.5 / 69.4 dB (77.6 / 70.5 dB) | 68.4 / 65.3 dB (73.0 / 67.0 dB) | 72.5 / 63.8 dB (77.4 / 72.1 dB) | `make ota-gain-cm`, bench/ota_gain.sp |
 | OTA | gain-boost loop phase margin, worst of the four loops, codes 0 and 15, both modes | 35.9° | 35.1° | 36.4° | 35.1° | `make booster-pm`, measure/booster_bench.py |
 | Comparator | decision time at 1 mV overdrive, latch cleared in phi1e | 0.367 ns | 0.762 ns | 0.613 ns | 0.240 ns | bench/comparator_decision.sp |
-| Sense | threshold, positive and negative steps (ideal 360 mV) | 359.96 mV | 359.87, 359.90 mV | 359.96 mV | 359.99 mV | `make sense-threshold`, bench/sense_threshold.sp |
+| Sense | threshold, plain steps, both polarities alike (ideal 360 mV) | 359.3 mV | 357.3 mV (8 times) | 358.8 mV | 359.3 mV (8 times) | `make sense-threshold`, bench/sense_threshold.sp |
+| Sense | threshold with the common mode moved by -50 mV / +50 mV during the step | 361.5 / 362.0 mV | 359.2 / 360.4 mV (8 times) | 361.2 / 361.6 mV | 361.2 / 361.4 mV (8 times) | bench/sense_threshold.sp |
+| Sense | preamplifier time constant (63 %) | 0.134 ns | 0.130 ns (8 times) | 0.126 ns | 0.110 ns (8 times) | `make sense-preamp`, bench/sense_preamp.sp |
 
-The tt threshold of the comparator varies with mismatch by 5.7 mV sigma and the sense threshold by 1.3 mV
-sigma, both over 5 seeds at tt (bench/comparator_decision.sp and bench/sense_offset.sp). The 30-seed run of
-the sense offset (`make sense-offset`) has not been recorded yet.
+The sense is the differential cell, its second stage at 9 times the reference current. Figures marked
+"8 times" come from its runs before that stage's current was raised (design note "Sense: a differential
+preamplifier ahead of the latch"). The tt threshold of the comparator varies with mismatch by 5.7 mV sigma
+over 5 seeds (bench/comparator_decision.sp). The sense offset is 1.49 mV sigma, mean -0.20 mV and largest
+2.97 mV over 30 seeds at tt with the second stage at 8 times (`make sense-offset`).
 
 Three block targets of the lazmdac architecture (section Blocks) are missed and stay open:
 
