@@ -14,8 +14,8 @@ search up to the stop tested codes 7 (failed), 11 (passed), 9 (failed) and 10, a
 second tested period of code 10 (negative step). At the last accepted point, 0.65 ns after clk rose, the
 StrongARM was still regenerating slowly: its inputs, the inverter outputs, sat at 0.39 V and 0.44 V, where
 the input pair barely conducts at 85 C, and its outputs had fallen only to 0.96 V and 0.82 V. The active
-latch had not switched the header off yet. ngspice names no node, so the stop is tied to that slow
-decision, just before it reaches the header, and not to one device.
+latch had not switched the header off yet. ngspice names no node, so the stop can be tied only to that
+slow decision, just before it would have reached the header.
 
 With the differential cell in the same deck, every decision came within 0.24 ns of clk and the run passed
 1.21 us. But no tested period reported settled: the search tested codes 7, 11, 13 and 14 and all failed,
@@ -27,7 +27,7 @@ The next stage's sampling switches close 0.4 ns after our tick 2 edge and put it
 vcm, on the outputs. In a tested period the outputs are then held only by the 1.4 kohm presets, so the share
 takes the differential from +-0.40 V to +-0.23 V within 0.1 ns, at tt and at ss 85 C alike, and the presets
 bring it back only to about 0.34 V before they open. The sense's reset was s_top AND cal, which ended after
-the share had started at every corner, so the autozero stored part of the shared level as the preset. The
+the share had started at tt and at ss 85 C, so the autozero stored part of the shared level as the preset. The
 tested step then looked up to 0.17 V short, and how much of it was lost depended on the corner's gate
 delays.
 
@@ -48,8 +48,10 @@ delays.
 
 ## Results
 
-Stage deck run to 1.6 us with the sense nodes saved, schematic, no mismatch. The code is the one that the
-logic latches after the margin test. Passes are counted over the four tested periods of each step.
+The stage deck (bench/stage.sp and its stimulus, with the corner's models, supply and temperature) was run
+to 1.25 us, 1.4 us or 1.6 us with the sense nodes saved, schematic, no mismatch, with the second stage of
+the differential cell at 8 times the reference. The code is the one that the logic latches after the
+margin test. Passes are counted over the four tested periods of each step.
 
 | Deck | Corner | Codes tested (passed) | Code | Margin at the latch inputs, code found |
 |---|---|---|---|---|
