@@ -37,7 +37,7 @@ XBCD2 gate_p vss cap_cmim w=8.16u l=8.16u
 * Mirror image of the NMOS boosters. Their pull-up comes from a diode fed by
 * the tail bias, not from vcmfb, which would close a positive common-mode loop.
 XPG1 psense_n vbpc load_n vdd sg13_lv_pmos w=8u l=0.13u ng=2
-XPD1 psense_n psense_n vss vss sg13_lv_nmos w=0.55u l=0.3u  $ narrow mirror raises the psense_n pole; 0.55 um keeps the load Vds at ss 85 C
+XPD1 psense_n psense_n vss vss sg13_lv_nmos w=0.55u l=0.3u  $ narrow mirror raises the psense_n pole; 0.55 um keeps the cascode Vds at ss 85 C
 XPM1 pmirror_n psense_n vss vss sg13_lv_nmos w=2u l=0.3u
 XPK1 pgate_n vbnc pmirror_n vss sg13_lv_nmos w=8u l=0.13u ng=4  $ cascode adds 4 dB of A0 at ss 85 C
 XPC1 pgate_n vbpc psource_n vdd sg13_lv_pmos w=50u l=0.2u ng=8
