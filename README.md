@@ -50,7 +50,7 @@ other corners of those rows stand in the CI log only.
 | pm_cm | 45° | 70.3° | ss_cold | met |
 | search: search result against the sweep | 1 code | 0 at tt (single run: search 9, sweep 9); no figure at ss_hot | ss_hot | pending |
 | logic_reset: unknown outputs after reset | 0 | 0 | no corner | met |
-| booster_pm (project): gain-boost loop margin | 60° | 35.1° | ss_cold, ff_cold | pending |
+| booster_pm (project): gain-boost loop margin | 60° | 61.1° (single runs of `make booster-pm` after the booster change) | ff_cold | met |
 | phi2_cm_40m, phi2_cm_2m5 (project): tested common-mode error | 25 mV | 26.7 mV, 34.3 mV | ff_cold | pending |
 | sweep_code0_fails (project): code 0 passing in the sweep | 0 | 0 at tt (single run); no figure at ss_hot | ss_hot | pending |
 | model_agreement, sndr_monitor, logic_bench | | not built | | pending |

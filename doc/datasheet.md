@@ -95,16 +95,16 @@ loads, no mismatch unless stated), run by the bench named beside it.
 
 | Block | Figure | tt | ss 1.08 V 0 C | ss 1.08 V 85 C | ff 1.32 V 0 C | Bench |
 |---|---|---|---|---|---|---|
-| OTA | A0 at outputs of 0.40 V and 0.80 V, code 15 | 69.3 dB | 70.2 dB | 66.6 dB | 69.3 dB | `make ota-gain`, bench/ota_gain.sp |
-| OTA | worst Vds - Vdsat (Vdsat = 2 Id/gm), code 15 | 5.9 mV | 36.9 mV | 22.5 mV | -24 mV | bench/ota_gain.sp |
-| OTA | differential phase margin, worst of codes 0 and 15 in both modes (clean-clone CI run, 22 December 2026) | 78.6° | 77.0° | 78.5° | 77.4° | bench/stability.sp |
-| CMFB | common-mode phase margin, same cases and run | 78.0° | 70.3° | 71.2° | 80.2° | bench/stability.sp |
+| OTA | A0 at outputs of 0.40 V and 0.80 V, code 15 | 69.6 dB | 69.6 dB | 65.7 dB | 70.2 dB | `make ota-gain`, bench/ota_gain.sp |
+| OTA | worst Vds - Vdsat (Vdsat = 2 Id/gm), code 15 | 13.1 mV | 31.2 mV | 23.4 mV | -17.4 mV | bench/ota_gain.sp |
+| OTA | differential phase margin, worst of codes 0 and 15 in both modes (`signoff sim ... stability --corner C --samples 0`) | 81.3° | 79.2° | 81.2° | 80.6° | bench/stability.sp |
+| CMFB | common-mode phase margin, same cases and runs | 80.9° | 70.2° | 73.6° | 82.8° | bench/stability.sp |
 | Bias | tail at codes 0, 7 and 15 (10-bit mode) | 16.1, 60.2, 258 µA | 15.5, 57.4, 248 µA | 15.9, 58.5, 249 µA | 16.6, 63.2, 270 µA | `make bias-code`, bench/bias_code.sp |
 | Bias | monitor-mode division of the tail | 15.5 | 15.7 | 14.9 | 15.5 | bench/bias_code.sp |
 | Bootstrap | on-resistance of a 4 µm switch at 0.35 V, 0.6 V and 0.85 V | 213 to 259 Ω | 288, 332, 384 Ω | | | `make switch-ron`, bench/switch_ron.sp |
 | Comparator | threshold (ideal 100 mV) | 95.5 mV | 105.5 mV | 94.2 mV | 94.1 mV | `make comparator-decision`, bench/comparator_decision.sp |
-| OTA | A0 at outputs of 0.40 V and 0.80 V, codes 0 / 15, output common mode 0.575 V (0.625 V) | 72.3 / 66.8 dB (75.8 / 70.6 dB) | 76.5 / 69.4 dB (77.6 / 70.5 dB) | 68.4 / 65.3 dB (73.0 / 67.0 dB) | 72.5 / 63.8 dB (77.4 / 72.1 dB) | `make ota-gain-cm`, bench/ota_gain.sp |
-| OTA | gain-boost loop phase margin, worst of the four loops, codes 0 and 15, both modes | 35.9° | 35.1° | 36.4° | 35.1° | `make booster-pm`, measure/booster_bench.py |
+| OTA | A0 at outputs of 0.40 V and 0.80 V, codes 0 / 15, output common mode 0.575 V (0.625 V) | 71.9 / 67.5 dB (75.2 / 70.7 dB) | 75.9 / 68.9 dB (77.0 / 70.0 dB) | 68.2 / 64.6 dB (72.4 / 66.2 dB) | 72.4 / 65.4 dB (76.8 / 72.7 dB) | `make ota-gain-cm`, bench/ota_gain.sp |
+| OTA | gain-boost loop phase margin, worst of the four loops, codes 0 and 15, both modes | 62.8° | 63.2° | 63.2° | 61.1° | `make booster-pm`, measure/booster_bench.py |
 | Comparator | decision time at 1 mV overdrive, latch cleared in phi1e | 0.367 ns | 0.762 ns | 0.613 ns | 0.240 ns | bench/comparator_decision.sp |
 | Sense | threshold, positive and negative steps (ideal 360 mV) | 359.96 mV | 359.87, 359.90 mV | 359.96 mV | 359.99 mV | `make sense-threshold`, bench/sense_threshold.sp |
 
@@ -115,8 +115,9 @@ the sense offset (`make sense-offset`) has not been recorded yet.
 Three block targets of the lazmdac architecture (section Blocks) are missed and stay open:
 
 - The OTA's Vdsat is 100 mV to 115 mV at 85 C against 75 mV. The weak-inversion floor 2nkT/q is 76 mV to 78 mV
-  there, so no size reaches the target. The headroom margin is 22.5 mV at ss 85 C against 35 mV after three
-  recorded attempts (design note "OTA: headroom at ss 85 C misses 35 mV").
+  there, so no size reaches the target. The headroom margin is 23.4 mV at ss 85 C and 31.2 mV at ss 0 C
+  against 35 mV, after three recorded attempts (design note "OTA: headroom at ss 85 C misses 35 mV") and the
+  booster change (design note "OTA: stability of the gain-boost loops").
 - The comparator decides in 0.76 ns at ss 1.08 V 0 C against 0.5 ns (0.79 ns before its latch was cleared in phi1e), after three recorded attempts
   (design note "Comparator: decision time at ss, 1.08 V, 0 C"). phi1 of the input switches and the sub-DAC wait for both
   decisions, so a late decision delays the start of settling and never picks a wrong reference.

@@ -34,62 +34,133 @@ full cycle below its crossing (with both servo resistors 100 times larger the cr
 
 `make booster-pm` runs the bench at tt, ss_hot, ss_cold and ff_cold with a header and netlist of its own.
 
+## What failed
+
+Every loop was short of the 60 degrees that the project requires, the NMOS loops by up to 25 degrees (35.1
+degrees at ss 0 C and ff 0 C, 10-bit mode, code 15, crossing near 550 MHz). The full table of the old cell is
+kept under Results. A current step into gate_n in a scratch deck at tt, code 15, overshot by nearly 100 % and
+rang at about 600 MHz.
+
+## Cause
+
+Three things set the margin, found by splitting the loop gain into its stages in scratch AC decks at tt.
+
+- The mirror's sense node. XBD1 carries about 5.7 uA at code 15 (67 uS) and sees the gates of the 4:1 mirror,
+  which put its pole near 550 MHz, at the NMOS loop's crossing. The PMOS booster's psense node is the same
+  case at about 600 MHz.
+- The bias lines. In the bench one side is driven alone, so the booster output swings against a quiet twin.
+  gate_n couples through the gate-drain capacitance of the sink cascode XBC1 into vbnc, which is the gate of
+  the sensing device XBG1, and pgate_n couples through the 50 um pull-up cascode XPC1 into vbpc, the gate of
+  XPG1. Both paths feed back with the wrong sign. At 10 MHz vbpc moved 1.7 times as much as load_n, which
+  makes the PMOS loop's phase dip near its DC corner. Holding vbnc with a large scratch capacitor added 5
+  degrees to the NMOS loop with 200 fF on its gate, and feeding XPC1's gate through an ideal low-pass added 5
+  to 6 degrees to the PMOS loop.
+- The crossing itself. The common-gate devices run in weak inversion, so a booster's unity gain is close to
+  its sink current over n UT and the gate capacitance. A lower crossing bought with gate capacitance is
+  therefore a lower slew rate of the cascode gate by the same factor (see the note "OTA: slew-limited boosters
+  left a slow settling tail").
+
+## Attempts
+
+Three attempts were made, all on the schematic. The margins are the worst of the loop family at code 15 in the
+10-bit mode unless stated.
+
+1. Gate capacitance alone, then with narrower mirrors, in a scratch copy of the cell (an earlier scratch copy
+   with the mirrors at L = 0.2 um and 100 fF had reached 58.3 degrees at ff 0 C and lost 2.3 dB of A0 at ss
+   85 C). 100 fF and 200 fF of cap_cmim on gate_n gave 50.0 and 58.0 degrees at tt, with the PMOS loops
+   unchanged at 56.2 degrees. Halving the NMOS booster mirror's widths at L = 0.3 um added 6 degrees, and a
+   quarter-width PMOS booster mirror brought the PMOS loops from 56.2 to 61.4 degrees at tt. Mirrors at
+   L = 0.13 um gave 65 degrees on the PMOS loops but are not kept (see the open points).
+2. Cascode gates of the booster output branches on their own nodes, fed from vbnc and vbpc through a
+   0.15 um / 10 um PMOS held on. With 150 fF on the NMOS gates and the narrower mirrors, the worst loops at tt
+   reached 65.5 degrees (NMOS) and 66.5 degrees (PMOS). With XPK1 and XPK2 on the filtered node the two sides
+   of the ota_gain deck's A0 disagreed by up to 17 dB (the DC sweep's derivative became noisy), and the
+   booster decks' operating point at ss 0 C failed, so it was dropped.
+3. The change below, which is in the cell.
+
+## Fix
+
+- XBD1 and XBD2 1 um / 0.3 um, XBM1 and XBM2 4 um / 0.3 um (half the old widths). The length stays at 0.3 um,
+  because XBM1's output resistance sets the NMOS booster's gain.
+- Two 100 fF cap_cmim (8.16 um square) from each of gate_n and gate_p to vss, which bring the NMOS crossing
+  at code 15 from about 550 MHz to about 200 MHz.
+- XPD1 and XPD2 0.55 um / 0.3 um, XPM1 and XPM2 2 um / 0.3 um. The PMOS mirror's output is cascoded by XPK1,
+  so its width costs little gain. 0.55 um rather than a quarter (0.5 um) keeps the PMOS cascode's Vds at
+  ss 85 C, where 0.5 um had cost it 4.5 mV.
+
 ## Results
 
-All figures are from the schematic, made by the booster bench (`make booster-pm`) at the corner in each column.
-The two sides of every pair agree to 0.01 degree, so one line stands for both.
+All figures are from the schematic, made by `make booster-pm` at the corner in each column, before the change
+(commit 9a4523e) and after it (commit eb97591). The two sides of every pair agree to 0.01 degree, so one line
+stands for both.
 
 | Loop and case | tt | ss 85 C | ss 0 C | ff 0 C |
 |---|---|---|---|---|
-| NMOS, 10-bit, code 0 | 46.7 deg, 60 MHz | 46.2 deg, 57 MHz | 45.1 deg, 71 MHz | 46.6 deg, 62 MHz |
-| NMOS, 10-bit, code 15 | 35.9 deg, 526 MHz | 36.4 deg, 497 MHz | 35.1 deg, 571 MHz | 35.1 deg, 545 MHz |
-| NMOS, monitor, code 0 | 51.7 deg, 4.2 MHz | 50.6 deg, 4.1 MHz | 50.2 deg, 5.0 MHz | 51.9 deg, 4.3 MHz |
-| NMOS, monitor, code 15 | 46.4 deg, 61 MHz | 45.9 deg, 58 MHz | 44.8 deg, 72 MHz | 46.2 deg, 64 MHz |
-| PMOS, 10-bit, code 0 | 58.9 deg, 26 MHz | 58.7 deg, 25 MHz | 60.0 deg, 30 MHz | 59.7 deg, 26 MHz |
-| PMOS, 10-bit, code 15 | 55.2 deg, 291 MHz | 55.5 deg, 267 MHz | 54.9 deg, 312 MHz | 54.6 deg, 306 MHz |
-| PMOS, monitor, code 0 | 58.2 deg, 1.7 MHz | 56.3 deg, 1.7 MHz | 59.4 deg, 2.0 MHz | 60.5 deg, 1.6 MHz |
-| PMOS, monitor, code 15 | 59.3 deg, 27 MHz | 59.1 deg, 25 MHz | 60.3 deg, 31 MHz | 60.0 deg, 27 MHz |
-| pm_min_deg | 35.9 | 36.4 | 35.1 | 35.1 |
+| NMOS, 10-bit, code 0 | 70.5 deg, 20 MHz (46.8) | 71.8 deg, 17 MHz (46.3) | 70.8 deg, 22 MHz (45.1) | 69.1 deg, 23 MHz (46.6) |
+| NMOS, 10-bit, code 15 | 64.0 deg, 192 MHz (35.9) | 67.0 deg, 164 MHz (36.4) | 65.2 deg, 194 MHz (35.0) | 61.1 deg, 221 MHz (35.1) |
+| NMOS, monitor, code 0 | 74.2 deg, 1.3 MHz (51.7) | 74.5 deg, 1.2 MHz (50.6) | 74.0 deg, 1.5 MHz (50.2) | 73.5 deg, 1.5 MHz (51.9) |
+| NMOS, monitor, code 15 | 70.3 deg, 21 MHz (46.4) | 71.6 deg, 18 MHz (45.9) | 70.6 deg, 22 MHz (44.8) | 68.8 deg, 24 MHz (46.3) |
+| PMOS, 10-bit, code 0 | 66.1 deg, 28 MHz (58.8) | 64.1 deg, 26 MHz (58.0) | 63.6 deg, 31 MHz (60.0) | 68.8 deg, 28 MHz (59.6) |
+| PMOS, 10-bit, code 15 | 62.8 deg, 300 MHz (56.2) | 64.5 deg, 264 MHz (58.3) | 63.2 deg, 322 MHz (54.9) | 62.8 deg, 329 MHz (55.1) |
+| PMOS, monitor, code 0 | 66.6 deg, 1.9 MHz (58.0) | 63.2 deg, 1.9 MHz (56.2) | 63.5 deg, 2.2 MHz (59.4) | 71.7 deg, 1.7 MHz (60.4) |
+| PMOS, monitor, code 15 | 66.4 deg, 29 MHz (59.2) | 64.4 deg, 27 MHz (58.4) | 63.9 deg, 32 MHz (60.3) | 69.0 deg, 29 MHz (59.9) |
+| pm_min_deg | 62.8 (35.9) | 63.2 (36.4) | 63.2 (35.0) | 61.1 (35.1) |
 
-Every loop is short of the 60 degrees that the project requires, the NMOS loops by up to 25 degrees. The booster
-crossings are above the main loop's unity gain (268 MHz at tt and code 15 from the stability bench), so the
-doublet is not the problem. The problem is the mirror's sense node (sense_n, psense_n), whose pole lies close to
-the crossing.
+The figure in brackets is the margin before the change. `signoff sim signoff/lazmdac.toml booster --corner
+ss_cold --samples 0` gave the same 63.24 degrees at ss 0 C.
 
-A transient check agrees. In a scratch deck at tt, code 15, 10-bit mode, a 0.2 uA current step into gate_n (the
-probe copy's current source) overshot its final value by nearly 100 % and rang at about 600 MHz.
+The rest of the OTA, before and after, on the schematic:
 
-## Proposed change
+| Figure | Run | tt | ss 85 C | ss 0 C | ff 0 C |
+|---|---|---|---|---|---|
+| A0, code 15, vocm 0.6 V | `make ota-gain` | | 66.6 / 65.7 dB | 70.2 / 69.6 dB | |
+| Worst Vds - Vdsat, code 15, vocm 0.6 V | `make ota-gain` | | 22.5 / 23.4 mV | 36.9 / 31.2 mV | |
+| Worst A0 of codes 0 and 15, vocm 0.575 V and 0.625 V | `make ota-gain-cm` | 66.8 / 67.5 dB | 65.3 / 64.6 dB | 69.4 / 68.9 dB | 63.8 / 65.4 dB |
+| pm_diff, worst of the four cases | `signoff sim ... stability --corner C --samples 0` | 78.6 / 81.3 deg | 78.5 / 81.2 deg | 77.0 / 79.2 deg | 77.4 / 80.6 deg |
+| pm_cm, worst of the four cases | same | 78.0 / 80.9 deg | 71.2 / 73.6 deg | 70.3 / 70.2 deg | 80.2 / 82.8 deg |
 
-The change below was measured in a scratch copy of the OTA and is not in the cell.
+The figures before the change in the stability rows are those of the clean-clone CI run that the datasheet
+quoted. A scratch run of bench/stability.sp on the old cell at ss 0 C gave the same 77.0 and 70.3 degrees.
+pm_cm at ss 0 C is 0.1 degree lower than before. The datasheet's A0 and Vds rows at tt and ff 0 C come from the
+same ota_gain deck run at those corners in a scratch folder.
 
-- The booster mirrors (XBD1, XBM1, XBD2, XBM2 and XPD1, XPM1, XPD2, XPM2) at L = 0.2 um in place of 0.3 um,
-  with W scaled by 2/3 (2 um to 1.33 um, 8 um to 5.33 um), which raises the sense-node pole.
-- A 100 fF cap_cmim (8.16 um square) from gate_n and from gate_p to vss, which brings the NMOS crossing at
-  code 15 down to about 300 MHz.
+## Settling in the stage
 
-| Loop and case | tt | ss 85 C | ff 0 C |
-|---|---|---|---|
-| NMOS, 10-bit, code 0 | 66.5 deg, 31 MHz | 67.9 deg, 27 MHz | 64.7 deg, 34 MHz |
-| NMOS, 10-bit, code 15 | 60.8 deg, 307 MHz | 63.0 deg, 271 MHz | 58.3 deg, 343 MHz |
-| NMOS, monitor, code 0 | 68.5 deg, 2.0 MHz | 69.4 deg, 1.9 MHz | 67.1 deg, 2.2 MHz |
-| NMOS, monitor, code 15 | 66.3 deg, 31 MHz | 67.7 deg, 28 MHz | 64.5 deg, 35 MHz |
-| PMOS, 10-bit, code 0 | 64.4 deg, 27 MHz | 64.4 deg, 26 MHz | 65.2 deg, 27 MHz |
-| PMOS, 10-bit, code 15 | 61.9 deg, 313 MHz | 62.5 deg, 287 MHz | 61.4 deg, 330 MHz |
-| PMOS, monitor, code 0 | 63.6 deg, 1.8 MHz | 62.0 deg, 1.8 MHz | 66.0 deg, 1.6 MHz |
-| PMOS, monitor, code 15 | 64.8 deg, 28 MHz | 64.7 deg, 26 MHz | 65.5 deg, 28 MHz |
+The short stage deck (`python3 -m measure.cycle --corner C --codes N`, the 10-bit mode with the default wake
+and inputs, run with ngspice and read by `python3 -m measure.cycle_post`) was run on the old and the new cell
+at tt and ss 0 C, codes 15 and 0. The table gives the differential output at the strobe in the middle of phi2
+and at the end of phi2, in mV, from the schematic.
 
-These figures are from the schematic, made by the booster bench's functions on the scratch copy (gate_n and
-pgate_n loops only) at each column's corner. The shorter mirrors cost A0: the ota_gain deck at ss 85 C gives
-64.3 dB at both output levels against 66.6 dB without the change (63 dB is required), and the worst Vds margin
-drops from 22.5 mV to 20.5 mV.
+| Corner, code, period | Before, mid / end | After, mid / end |
+|---|---|---|
+| tt, 15, input 0.396 V | 391.2 / 391.2 | 390.7 / 391.2 |
+| tt, 15, input 0.11 V | 219.8 / 219.7 | 219.5 / 219.7 |
+| tt, 15, tested step (worst of four) | 399.6 / 399.5 | 399.3 / 399.0 |
+| ss 0 C, 15, input 0.396 V | 389.7 / 392.1 | 387.8 / 392.2 |
+| ss 0 C, 15, input -0.396 V | -388.9 / -391.1 | -387.6 / -391.8 |
+| ss 0 C, 15, input 0.11 V | 218.1 / 219.6 | 218.0 / 220.1 |
+| ss 0 C, 15, tested step (worst of four) | 396.5 / 401.4 | 397.2 / 400.6 |
+
+At code 15 the end-of-phi2 residues of the inputs move by 0.7 mV at most, and the mid-phi2 values lag by up to
+1.9 mV more than before (0.24 % of the 0.8 V full scale), which is the slower slew of the NMOS cascode gates.
+The full-scale tested steps end 0.4 mV to 0.8 mV lower. Code 0 does not settle in the 10-bit period before or
+after the change (mid-phi2 and end-of-phi2 values differ by 60 mV to 200 mV in both runs), and its end-of-phi2
+residues moved by up to 42 mV in either direction, so the deck says nothing about code 0 beyond that.
 
 ## Open points
 
-- With the change, the NMOS loop at ff 0 C and code 15 still has 58.3 degrees. A somewhat larger gate cap would
-  raise it, but it would also bring the ss 85 C crossing (271 MHz) closer to the main loop's unity gain
-  (238 MHz there, from the OTA design summary).
-- The change was not run at ss 0 C, not through the stability bench, the phi2 settling transient or the stage
-  bench, and not with mismatch.
-- The gate cap adds 100 fF to each NMOS cascode gate, which the booster's 1/16 output branch must slew (see the
-  note "OTA: slew-limited boosters left a slow settling tail"). That was not checked.
+- The input pair's Vds margin at ss 0 C, code 15, fell from 36.9 mV to 31.2 mV, because the narrower NMOS
+  mirror draws a little more current through XBG1 and lowers the pair's drain. A diode of 0.8 um restores it
+  (38.1 mV) but costs 3 degrees at ff 0 C, so it was not taken.
+- The operating point of the booster and stability decks at ss 1.08 V is fragile. With changes that do not
+  move the DC solution at all (for example a 200 fF gate capacitor split into two), one or another of the
+  sixteen booster decks or the monitor-mode code 15 case of bench/stability.sp failed at ss 0 C or ss 85 C
+  with gmin and source stepping both failing, while seeding any one group of nodes (bias, OTA or the top
+  level) with a neighbouring solution converged. The cell as committed converged in every run listed here,
+  including `make booster-pm` without the [spice] options, but the decks need a sturdier operating point
+  before the next change to the core.
+- The coupling of the booster outputs into vbnc and vbpc is still there. Attempt 2 shows what it is worth, 5 to
+  6 degrees on each family, if a way is found to feed the output cascodes' gates that keeps the operating
+  point and the DC sweeps clean.
+- The gate capacitors slow the NMOS cascode gates' slew by about three times. The settling check above covers
+  codes 0 and 15 at tt and ss 0 C only, not the calibrated codes, ss 85 C, ff 0 C or mismatch.
