@@ -84,6 +84,11 @@ These figures are from the schematic, run by `signoff sim signoff/lazmdac.toml s
 on 22 December 2026 before the step sequence lost its ramp (the CI run's figures are in the README). The
 logic's bias power is not included, and ibias is sourced by the bench.
 
+After the booster change (design note "OTA: stability of the gain-boost loops") the same run at tt calibrates
+to code 11 in the 10-bit mode and code 9 in the monitor mode, with 0.312 mW at 40 MS/s, 15.6 uW at 2.5 MS/s,
+residues of 0.232 % FS and 0.111 % FS and common-mode errors of 16.2 mV and 20.6 mV. The other corners have
+not been run with the new cell.
+
 The feedthrough benches drive the analog stage from bench sources at the logic's timing, with no calibration
 cycles, first at the top tail code and then at code 0, and each copy has its own reference network. Both
 copies see the same edges, so the figure is the disconnected pair's feedthrough alone.
