@@ -69,8 +69,8 @@ Three attempts were made, all on the schematic. The margins are the worst of the
    with the mirrors at L = 0.2 um and 100 fF had reached 58.3 degrees at ff 0 C and lost 2.3 dB of A0 at ss
    85 C). 100 fF and 200 fF of cap_cmim on gate_n gave 50.0 and 58.0 degrees at tt, with the PMOS loops
    unchanged at 56.2 degrees. Halving the NMOS booster mirror's widths at L = 0.3 um added 6 degrees, and a
-   quarter-width PMOS booster mirror brought the PMOS loops from 56.2 to 61.4 degrees at tt. Mirrors at
-   L = 0.13 um gave 65 degrees on the PMOS loops but are not kept (see the open points).
+   quarter-width PMOS booster mirror brought the PMOS loops from 56.2 to 61.4 degrees at tt. A PMOS booster
+   mirror at L = 0.13 um gave 65 degrees, but its decks' operating point failed at ss 0 C, so it was not kept.
 2. Cascode gates of the booster output branches on their own nodes, fed from vbnc and vbpc through a
    0.15 um / 10 um PMOS held on. With 150 fF on the NMOS gates and the narrower mirrors, the worst loops at tt
    reached 65.5 degrees (NMOS) and 66.5 degrees (PMOS). With XPK1 and XPK2 on the filtered node the two sides
@@ -147,13 +147,40 @@ The full-scale tested steps end 0.4 mV to 0.8 mV lower. Code 0 does not settle i
 after the change (mid-phi2 and end-of-phi2 values differ by 60 mV to 200 mV in both runs), and its end-of-phi2
 residues moved by up to 42 mV in either direction, so the deck says nothing about code 0 beyond that.
 
+The same deck at tt, code 9, the lowest code that passed the search before, shows what the slower slew costs
+the search. The mid-phi2 value of the full-scale tested steps fell from 370.5 mV to 358.9 mV at worst,
+below the sense threshold of 360 mV, while the end-of-phi2 value stayed at 400 mV.
+
+## Stage bench at tt
+
+`signoff sim signoff/lazmdac.toml stage --corner tt --samples 0` on the schematic, before (commit 9a4523e, run
+in a scratch export) and after (commit eb97591):
+
+| Figure | Limit | Before | After |
+|---|---|---|---|
+| function_errors | 0 | 0 | 0 |
+| Calibrated code, 10-bit / monitor mode | | 10 / 9 | 11 / 9 |
+| cal_clocks | 64 | 56.63 | 56.63 |
+| residue_error_40m_pct | 0.4 % FS | 0.255 | 0.232 |
+| residue_error_2m5_pct | 0.4 % FS | 0.123 | 0.111 |
+| power_40m_mw | 0.6 mW | 0.272 | 0.312 |
+| power_2m5_uw | 60 uW | 15.6 | 15.6 |
+| tested_cm_error_40m_mv, 2m5_mv | 25 mV | 20.7, 22.8 | 16.2, 20.6 |
+
+Every figure is within its limit, but the 10-bit search now ends one code higher at tt, because code 9's
+tested step no longer passes the mid-phi2 sense (the stage converts with the lowest passing code plus one), and
+the stage draws 40 uW (15 %) more at 40 MS/s. The residues and the common-mode errors improved. The other
+corners and the mismatch samples were not rerun.
+
 ## Open points
 
+- The search's code at tt rose by one in the 10-bit mode, and with it the power at 40 MS/s. A larger sink
+  current in the NMOS boosters would give back the slew, at its own cost in current, and was not tried.
 - The input pair's Vds margin at ss 0 C, code 15, fell from 36.9 mV to 31.2 mV, because the narrower NMOS
   mirror draws a little more current through XBG1 and lowers the pair's drain. A diode of 0.8 um restores it
   (38.1 mV) but costs 3 degrees at ff 0 C, so it was not taken.
 - The operating point of the booster and stability decks at ss 1.08 V is fragile. With changes that do not
-  move the DC solution at all (for example a 200 fF gate capacitor split into two), one or another of the
+  move the DC solution at all (for example one 200 fF gate capacitor against two of 100 fF), one or another of the
   sixteen booster decks or the monitor-mode code 15 case of bench/stability.sp failed at ss 0 C or ss 85 C
   with gmin and source stepping both failing, while seeding any one group of nodes (bias, OTA or the top
   level) with a neighbouring solution converged. The cell as committed converged in every run listed here,
@@ -163,4 +190,4 @@ residues moved by up to 42 mV in either direction, so the deck says nothing abou
   6 degrees on each family, if a way is found to feed the output cascodes' gates that keeps the operating
   point and the DC sweeps clean.
 - The gate capacitors slow the NMOS cascode gates' slew by about three times. The settling check above covers
-  codes 0 and 15 at tt and ss 0 C only, not the calibrated codes, ss 85 C, ff 0 C or mismatch.
+  codes 0 and 15 at tt and ss 0 C and code 9 at tt only, not ss 85 C, ff 0 C or mismatch.
