@@ -41,7 +41,7 @@ other corners of those rows stand in the CI log only.
 | residue_40m_mismatch (10 samples at tt) | 0.4 % FS | 0.274 % FS over tt and samples 1 to 4 and 6 to 9; no figure from samples 5 and 10 | tt | pending |
 | residue_2m5 | 0.4 % FS | 0.313 % FS | ss_cold; no figure at ss_hot | pending |
 | residue_2m5_mismatch (10 samples at tt) | 0.4 % FS | 0.151 % FS over tt and samples 1 to 4 and 6 to 9; no figure from samples 5 and 10 | tt | pending |
-| power_40m at tt | 0.6 mW | 0.272 mW | tt | met |
+| power_40m at tt | 0.6 mW | 0.272 mW (0.312 mW in a single run after the booster change) | tt | met |
 | power_2m5 at tt (stretch) | 60 µW | 15.6 µW | tt | met |
 | bias_open: rises of done with ibias open | 0 | 0 | every corner | met |
 | feedthrough_10b (and its -60 dBFS stretch row) | -48 dBFS | -134.6 dBFS | ss_hot | met |
