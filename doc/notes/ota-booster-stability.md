@@ -183,9 +183,9 @@ corners and the mismatch samples were not rerun.
   move the DC solution at all (for example one 200 fF gate capacitor against two of 100 fF), one or
   another of the sixteen booster decks or the monitor-mode code 15 case of bench/stability.sp failed at
   ss 0 C or ss 85 C with gmin and source stepping both failing, while seeding any one group of nodes (bias,
-  OTA or the top level) with a neighbouring solution converged. The cell as committed converged in every run listed here,
-  including `make booster-pm` without the [spice] options, but the decks need a sturdier operating point
-  before the next change to the core.
+  OTA or the top level) with a neighbouring solution converged. The cell as committed converged in every
+  run listed here, including `make booster-pm` without the [spice] options, but the decks need a sturdier
+  operating point before the next change to the core.
 - The coupling of the booster outputs into vbnc and vbpc is still there. Attempt 2 shows what it is worth, 5 to
   6 degrees on each family, if a way is found to feed the output cascodes' gates that keeps the operating
   point and the DC sweeps clean.
