@@ -80,6 +80,9 @@ Rgz2 boost xdut.xmd_gdz 1e7
 
 * The vcmi detector's inverter can stall the Newton search at ss 0 C; its output is low at every working point.
 .nodeset v(xbias.su)=0
+* The bootstraps' capacitor-only nodes left the operating point without a solution at ss 1.08 V 0 C, code 15.
+* 1 Tohm from every node to ground gives them one, 10,000 times the servos' resistance.
+.option rshunt=1e12
 
 .control
 set num_threads=1

@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-NETWORK = ROOT / "bench/booster_network.sp"
+NETWORK = ROOT / "bench/stability.sp"
 ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|singular matrix", re.M)
 
 # loop net, cascode whose gate it drives, booster family

@@ -4,7 +4,7 @@ A command bench: python3 -m measure.offset_bench, with SIGNOFF_DIR and SIGNOFF_H
 
 The stage converts with the margin code, one above the lowest passing code, so code 14 must pass with the
 offset that mismatch can give the OTA, or the margin code would be past 15. The offset is forced by a
-source in series with the gate of XM1 in a copy of the schematic cells; the product cells are not changed."""
+source in series with the gate of XM1 in a copy of the netlist; the product cells are not changed."""
 
 import os
 import re
@@ -27,24 +27,24 @@ class BenchError(Exception):
     pass
 
 
-def forced_copy(folder, offset):
-    """The schematic cells with the OTA's offset forced at XM1's gate."""
-    target = folder / "spice"
-    shutil.copytree(ROOT / "spice", target, dirs_exist_ok=True)
-    text = (target / "ota.sp").read_text()
+def forced_netlist(folder, netlist, offset):
+    """The netlist with the OTA's offset forced at XM1's gate; the deck includes it ahead of the cells."""
+    text = Path(netlist).read_text()
     if len(FORCED_GATE.findall(text)) != 1:
-        raise BenchError("spice/ota.sp has no single 'XM1 drain_n inp tail' line to force the offset at")
-    text = FORCED_GATE.sub(rf"\1inp_forced\2\nVFORCED inp_forced inp {offset}", text)
-    (target / "ota.sp").write_text(text)
-    return target
+        raise BenchError(f"{netlist} has no single 'XM1 drain_n inp tail' line to force the offset at")
+    forced = folder / "forced_netlist.sp"
+    forced.write_text(FORCED_GATE.sub(rf"\1inp_forced\2\nVFORCED inp_forced inp {offset}", text))
+    return forced
 
 
-def deck_text(folder, header, offset):
+def deck_text(folder, header, netlist, offset):
+    """The short stage deck on the signoff netlist. ngspice keeps the first definition of a subcircuit,
+    so the forced copy, included first, stands in for the cells that the deck's own includes define again."""
     text = deck("tt", "10b", CODES, WAKE, [])
     text = re.sub(r"^\.(param vdd=|temp |lib ).*\n", "", text, flags=re.M)
-    text = text.replace(f"{ROOT}/spice/", f"{forced_copy(folder, offset)}/")
     lines = text.split("\n")
-    lines[1:1] = [f".include {header}", f".param vdd={os.environ['SIGNOFF_VDD']}"]
+    lines[1:1] = [f".include {header}", f".param vdd={os.environ['SIGNOFF_VDD']}",
+                  f".include {forced_netlist(folder, netlist, offset)}"]
     return "\n".join(lines)
 
 
@@ -58,11 +58,11 @@ def tested_periods(table):
     return periods
 
 
-def run(folder, header, offset):
+def run(folder, header, netlist, offset):
     folder.mkdir(parents=True, exist_ok=True)
     if (Path(os.environ["SIGNOFF_DIR"]) / ".spiceinit").exists():
         shutil.copy(Path(os.environ["SIGNOFF_DIR"]) / ".spiceinit", folder / ".spiceinit")
-    (folder / "cycle.sp").write_text(deck_text(folder, header, offset))
+    (folder / "cycle.sp").write_text(deck_text(folder, header, netlist, offset))
     done = subprocess.run(["ngspice", "-b", "cycle.sp"], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / "cycle.log").write_text(log)
@@ -81,11 +81,11 @@ def run(folder, header, offset):
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    header = os.environ["SIGNOFF_HEADER"]
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     fails = 0
     try:
         for name, offset in (("plus", OFFSET), ("minus", -OFFSET)):
-            periods = run(folder / f"offset_{name}", header, offset)
+            periods = run(folder / f"offset_{name}", header, netlist, offset)
             for code in CODES:
                 failed = sum(1 for tested, settled in periods if tested == code and not settled)
                 print(f"code{code}_fails_{name} = {failed}")
