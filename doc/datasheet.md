@@ -77,13 +77,13 @@ every decision and residue of the step sequence is within its limits. The README
 | Worst residue error, 40 MS/s / 2.5 MS/s | 0.247 / 0.119 % FS | 0.271 / 0.249 % FS | | |
 | Supply power at 40 MS/s after calibration | 0.272 mW | 0.267 mW | 0.264 mW | 0.281 mW |
 | Supply power at 2.5 MS/s after calibration | 15.6 uW | 13.4 uW | 12.9 uW | 16.6 uW |
-| Worst phi2 common-mode error of the tested periods, 10-bit / monitor | 20.8 / 23.5 mV | 91.2 / 20.9 mV | 26.2 / 21.2 mV | 26.7 / 34.4 mV |
+| Worst phi2 common-mode error of the tested periods, 10-bit / monitor | 20.8 / 23.5 mV | 91.1 / 20.9 mV | 26.2 / 21.2 mV | 26.7 / 34.4 mV |
 
 These figures are from the schematic, run by `signoff sim signoff/lazmdac.toml stage --corner C --samples 0`.
 The tt and ss 1.08 V 85 C columns come from the runs after the sense became differential and its reset was
 moved (design note "Sense: the autozero stored the next stage's share, and the stop at ss 85 C"). The
 ss 1.08 V 0 C and ff 1.32 V 0 C columns come from the runs of 22 December 2026 with the inverter sense,
-before the step sequence lost its ramp, and are not rerun. At ss 1.08 V 85 C the 91.2 mV is the second
+before the step sequence lost its ramp, and are not rerun. At ss 1.08 V 85 C the 91.1 mV is the second
 tested period of the code-7 step, whose full-scale step the common-mode loop does not follow at that
 code; the steps at codes 9 to 11 stay within 22.1 mV. The logic's bias power is not included, and ibias is
 sourced by the bench.

@@ -71,3 +71,7 @@ In the first tested period of the code-7 step at ss 85 C the latch inputs were s
 at the strobe, and that period reported settled with the residue 0.2 V short. The three periods after it
 failed, so the step failed as it should, but the first period after en rises is not a reliable test at
 ss 85 C.
+
+The whole stage bench with this fix and the second stage at 9 times runs to its end at ss 1.08 V 85 C and
+meets its function, residue, calibration and power rows there and at tt (design note "Stage: the
+transient stops at ss 1.08 V 85 C", section Results).

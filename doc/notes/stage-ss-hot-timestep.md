@@ -29,9 +29,10 @@ stage's share, and the stop at ss 85 C".
 
 ## Results
 
-With the differential sense and the reset from l_ph1, the stage bench runs to its end at ss_hot and still
-meets its rows at tt (`signoff sim signoff/lazmdac.toml stage --corner ss_hot --samples 0` and the same at
-tt, schematic, run in parallel, about 22 minutes each):
+With the differential sense (second stage at 9 times the reference) and the reset from l_ph1, the stage
+bench runs to its end at ss_hot and still meets its rows at tt (`signoff sim signoff/lazmdac.toml stage
+--corner ss_hot --samples 0` and the same at tt, schematic, run in parallel, about 20 minutes each). With
+the second stage at 8 times the two runs gave the same figures to the digits shown.
 
 | Figure | tt | ss 1.08 V 85 C | Limit |
 |---|---|---|---|
@@ -41,13 +42,13 @@ tt, schematic, run in parallel, about 22 minutes each):
 | calibration time | 56.63 clocks | 56.63 clocks | 64 |
 | power at 40 MS/s | 0.272 mW | 0.267 mW | 0.6 mW |
 | power at 2.5 MS/s | 15.6 uW | 13.4 uW | 60 uW |
-| tested common-mode error, 10-bit / monitor | 20.8 / 23.5 mV | 91.2 / 20.9 mV | 25 mV |
+| tested common-mode error, 10-bit / monitor | 20.8 / 23.5 mV | 91.1 / 20.9 mV | 25 mV |
 | calibrated code, 10-bit / monitor | 10 / 9 | 11 / 9 | |
 
 The search bench at ss_hot now runs to its end as well (`signoff sim signoff/lazmdac.toml search --corner
-ss_hot --samples 0`, schematic): the search finds code 10, the sweep's lowest passing code is 10, and code
-0 fails.
+ss_hot --samples 0`, schematic, second stage at 8 times, not rerun at 9 times): the search finds code 10,
+the sweep's lowest passing code is 10, and code 0 fails.
 
-The 91.2 mV at ss_hot is the second tested period of the code-7 step. The short deck with the inverter
+The 91.1 mV at ss_hot is the second tested period of the code-7 step. The short deck with the inverter
 sense showed the same common mode there (0.696 V at that strobe), so it belongs to the common-mode loop and
 not to the sense. Mismatch samples 5 and 10, ss_cold and ff_cold have not been rerun with the new sense.
