@@ -25,8 +25,8 @@ case, and the result of that run is recorded in the datasheet.
      - Serious
      - Both polarities are tested with the sense inputs swapped, so a static amplifier offset only narrows
        the window. The sense offset is held to 2 mV sigma at the residue by device size.
-     - residue_40m_mismatch and residue_2m5_mismatch (10 seeds), ``make sense-offset`` (30 seeds, recorded
-       for the differential sense before its second stage's current was raised)
+     - residue_40m_mismatch and residue_2m5_mismatch (10 seeds), ``make sense-offset`` (30 seeds, 1.51 mV
+       sigma at tt)
    * - The telescopic stack did not fit 1.08 V. A0 collapsed at the full-scale residue that calibration
        measures.
      - Serious

@@ -117,8 +117,8 @@ loads, no mismatch unless stated), run by the bench named beside it.
 The sense is the differential cell, its second stage at 9 times the reference current. Figures marked
 "8 times" come from its runs before that stage's current was raised (design note "Sense: a differential
 preamplifier ahead of the latch"). The tt threshold of the comparator varies with mismatch by 5.7 mV sigma
-over 5 seeds (bench/comparator_decision.sp). The sense offset is 1.49 mV sigma, mean -0.20 mV and largest
-2.97 mV over 30 seeds at tt with the second stage at 8 times (`make sense-offset`).
+over 5 seeds (bench/comparator_decision.sp). The sense offset is 1.51 mV sigma, mean -0.20 mV and largest
+3.00 mV over 30 seeds at tt (`make sense-offset`).
 
 Three block targets of the lazmdac architecture (section Blocks) are missed and stay open:
 

@@ -101,9 +101,9 @@ At the ss corners the ramp lag exceeds the step time constant: the loads' respon
 the 63 % point does not see. With en low the sense draws 0.55 uA to 0.69 uA (threshold bench at the four corners, run before the
 second stage's current was raised; en low turns that stage off as well).
 
-Offset (`make sense-offset`, bench/sense_offset.sp, at tt, seeds 1 to 30, second stage at 8 times):
-1.49 mV sigma, mean -0.20 mV, largest 2.97 mV. The shift, which moves both thresholds together, is
--1.51 mV mean (the trim) and 1.31 mV sigma (capacitor ratio). The record has not been rerun at 9 times. With the inverter cell's latch sizes and the latch inputs at vrefp without the kick capacitors,
+Offset (bench/sense_offset.sp as `make sense-offset` runs it, at tt, seeds 1 to 30): 1.51 mV sigma, mean
+-0.20 mV, largest 3.00 mV. The shift, which moves both thresholds together, is -1.50 mV mean (the trim) and
+1.31 mV sigma (capacitor ratio). With the second stage at 8 times the same seeds gave 1.49 mV sigma. With the inverter cell's latch sizes and the latch inputs at vrefp without the kick capacitors,
 sigma was about 3 mV.
 
 The load on each output is the divider as before, Cin in series with Cth and the first stage's gate:
@@ -121,7 +121,7 @@ the strobe), the presets reach only -+0.15 V to -+0.24 V and the steps at the st
   the autozero stored the next stage's share, and the stop at ss 85 C").
 - The first tested period after en rises reported settled at ss 85 C with the residue 0.2 V short, while
   the latch inputs were still slewing at the strobe.
-- The offset has 0.5 mV of margin against 2 mV sigma. The latch still contributes about 5 mV / 3.6 at tt, and the kick
+- The offset has 0.49 mV of margin against 2 mV sigma. The latch still contributes about 5 mV / 3.6 at tt, and the kick
   through C2 with the stored offsets about as much; a third stage or a lower-offset latch would buy margin
   at the cost of lag.
 - The step time constant at ss 85 C is 0.126 ns against 0.13 ns, and the preamplifier alone lags a ramp
