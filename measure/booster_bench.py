@@ -127,6 +127,10 @@ def network_lines(probe_name="ota_probe"):
             break
         if words and (words[0].lower() in (".lib", ".include", ".end") or re.match(r"\.param\s+vdd\s*=", line, re.I)):
             continue
+        # The stability bench's operating-point seeds suit its own decks; from them some probe decks at
+        # ss 1.08 V 0 C found no operating point, and from scratch every one does.
+        if words and words[0].lower() == ".nodeset":
+            continue
         if words and words[0].lower() == "xota":
             if words[-1].lower() != "ota":
                 raise BenchError(f"XOTA in {NETWORK} is not an instance of ota")
