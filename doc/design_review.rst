@@ -123,9 +123,12 @@ reviewed by reading, with the cases below. A second review of the original plan 
    * - Ordinary OTA offset could leave no passing code at ss_hot, since a code must pass in both polarities
        and 9 mV at the input costs 20 mV of the 40 mV window.
      - Serious
-     - Not built yet. The plan needs a 3 sigma OTA offset limit and code 15 sized to pass at ss_hot with that
-       offset plus one margin code.
-     - an ss_hot stage run with the offset forced in each polarity, not built yet (listed in signoff/pending)
+     - The 3 sigma limit on the OTA's input offset is 9 mV, which covers the input pair's Pelgrom figure
+       (1.9 mV sigma from the kit's 3.9 mV um per device on 64 um by 0.13 um) and the loads' share
+       (0.45 mV) with room to spare. Code 14 must pass at ss_hot with that offset forced in either polarity,
+       so that the margin code is at most 15. It does, and code 15 passes too.
+     - project row ota_offset_ss_hot: the short stage deck at ss_hot with 9 mV in series with one input
+       device, each polarity (measure/offset_bench.py)
    * - A deadline on the sub-DAC's wait would break d when the latch resolves after it.
      - Minor
      - No deadline. The latches alone select the sub-DAC and d.
@@ -165,8 +168,10 @@ and the repairs below come from that reading.
        cancelled in the difference. Both copies ran at code 15 only.
      - Serious
      - Each copy has its own 20 ohm reference network, and each run converts at the top code and then at
-       code 0, the figure being the worse of the two.
-     - feedthrough_10b and feedthrough_8b
+       code 0, the figure being the worse of the two. The comparison with and without the cross dummies is
+       a make target. The schematic gives -137.1 dBFS with them and -136.9 dBFS without at tt, so at the
+       converter's output their share is below what the bench resolves.
+     - feedthrough_10b and feedthrough_8b, ``make feedthrough-dummies``
    * - A0 was shown at a common mode that the stage does not have.
      - Serious
      - A0 is shown at both code ends with the output common mode at either edge of its 25 mV budget.
@@ -205,9 +210,11 @@ and the repairs below come from that reading.
      - Serious
      - A command bench breaks each booster loop at its cascode gate in a probe copy of the netlist's OTA,
        with the main loop closed, and prints every margin (project row booster_pm, at least 60 degrees).
-       The margins are 35 to 61 degrees, so the row stands open. A scratch change (booster mirrors at
-       L = 0.2 um and 100 fF on the NMOS cascode gates) reached 58 to 69 degrees and is not in the design.
-     - booster_pm at every corner, ``make booster-pm``
+       The mirror's sense node had its pole at the NMOS loop's crossing, so the margins were 35 to 61
+       degrees. The mirrors are now half as wide and each NMOS cascode gate carries 200 fF, which gives
+       61.1 degrees or more. The short stage deck prints the residue error at mid-phi2 and at the end of
+       phi2 around the boundary and margin codes, where a tail shows as a difference between the two.
+     - booster_pm at every corner, ``make booster-pm``, ``make settling-codes``
    * - The sense path was single-ended up to its latch, so a +50 mV common-mode move during the step moved
        its threshold by 50 mV at tt, and at ss every step passed.
      - Serious
@@ -219,7 +226,16 @@ and the repairs below come from that reading.
        stage-run equivalents.
      - Serious
      - The samples start one period after a passing calibration, the step sequence keeps one over-range
-       case and two function points in place of the ramp, the feedthrough records are 12 periods of wake
-       and 12 samples at each of two codes, and the sweep stops at the search result's margin code. A
-       converting stage run still takes about half an hour with eight runs in parallel.
+       case and two function points in place of the ramp, the feedthrough records are 10 periods of wake
+       and 8 samples at each of two codes, the sweep stops at the search result's margin code, and the
+       transient's truncation tolerance is 20 in place of 7 (23 % fewer points, converted samples within
+       0.1 mV). A converting stage run still takes about half an hour with eight runs in parallel, and the
+       whole run stays over the 60 minutes aimed at.
      - the bench run times in the README
+   * - The core was not drawn.
+     - Serious
+     - layout/core.py draws the core and the bootstrap from the kit's PCells. Both are DRC and LVS clean,
+       and the core alone holds 76.3 degrees or more on its extracted netlist (pm_diff_core). The stage on
+       the extracted core misses residue_40m and the phi2 common mode at tt, so the stage rows still run
+       on the schematic and the item stays open.
+     - signoff/core.toml (drc, lvs, pex, pm_diff_core, bootstrap_ron), the planted fault spine_via_layer
