@@ -374,6 +374,11 @@ def bootstrap(layout, circuits):
 QUIET = {"sum_p": 2, "sum_n": 2, "samp_p": 1, "samp_n": 1, "xmd_cfb_p": 1, "xmd_cfb_n": 1,
          "inp_res": 1, "inn_res": 1, "inp_sen": 1, "inn_sen": 1}
 
+# The boosted switch gates keep one empty track on each side as well. Each femtofarad on such a gate takes
+# about 7 mV from its boost, and the flip and short gates swing in opposite phases.
+BOOSTED = {"xmd_gf": 1, "xmd_gs": 1, "xmd_gt": 1, "xmd_gcp": 1, "xmd_gcn": 1, "xmd_gdz": 1, "xmd_gdnp": 1,
+           "xmd_gdpn": 1, "xin_grp": 1, "xin_grn": 1, "xin_gsp": 1, "xin_gsn": 1}
+
 
 def flatten(circuits, name):
     """The core's devices one level down, with the nets of each block renamed into the core."""
@@ -414,7 +419,7 @@ def with_taps(layout, items, kind, net, every=12.0, gap=GAP):
 
 def core(layout, circuits, boot):
     devices = flatten(circuits, "core")
-    block = Block(layout, "core", circuits["core"]["ports"], quiet=QUIET)
+    block = Block(layout, "core", circuits["core"]["ports"], quiet=dict(QUIET, **BOOSTED))
     boot_of = block_item(boot)
     taken = set()
 

@@ -145,24 +145,26 @@ the next. From the bottom the rows are:
 
 The summing nodes appear only in the channel above the capacitors and at the input pair's gates. The summing,
 sampling and Cf-plate nets and the four input lines are quiet nets: no other track runs beside one (no other
-within two tracks of a summing node), and other spines keep 3 um from its spine. A device added to a block's SPICE is drawn at the end of its kind's row, so
+within two tracks of a summing node), and other spines keep 3 um from its spine. The twelve boosted switch gates are
+kept clear in the same way, one track on each side, because every femtofarad on such a gate takes from its boost. A device added to a block's SPICE is drawn at the end of its kind's row, so
 a change of the OTA's sizes or an added capacitor needs no edit of the script.
 
 | Figure | Value |
 |---|---|
-| Core, bounding box | 148.3 um x 149.1 um, 22 110 um² |
+| Core, bounding box | 148.3 um x 155.7 um, 23 089 um² |
 | Bootstrap cell, bounding box | 11.2 um x 46.4 um, 519 um² |
 | DRC errors, kit's KLayout deck | 0 (core and bootstrap) |
 | LVS, Magic extraction and netgen | match (core and bootstrap) |
-| Extracted wiring capacitance of the core | 2.11 pF |
+| Extracted wiring capacitance of the core | 2.10 pF |
 | sum_p / sum_n wiring capacitance | 25.6 / 26.3 fF, none of it to an input line or an output |
-| Summing node to samp and to the Cf plate, P side / N side | 3.05 and 2.30 fF / 2.75 and 2.36 fF |
-| Input line to samp_p and samp_n, residue pair | inp_res 1.62 and 1.41 fF, inn_res 0.95 and 0.92 fF |
-| Input line to samp_p and samp_n, sensor pair | inp_sen 1.94 and 0.91 fF, inn_sen 0.66 and 1.05 fF |
+| Summing node to samp and to the Cf plate, P side / N side | 3.07 and 2.29 fF / 2.75 and 2.36 fF |
+| Input line to samp_p and samp_n, residue pair | inp_res 1.62 and 1.41 fF, inn_res 0.95 and 1.15 fF |
+| Input line to samp_p and samp_n, sensor pair | inp_sen 1.40 and 0.91 fF, inn_sen 0.66 and 1.17 fF |
+| Flip / output short gate wiring capacitance | 31.6 / 32.6 fF, 3.6 fF of it between the two |
 | Bootstrap's top / gate / bottom wiring capacitance | 9.5 / 18.0 / 27.5 fF (8.0 fF of it between gate and bottom) |
 
 The summing node's coupling to samp adds to Cs and that to the Cf plate adds to Cf, so the wiring makes Cs/Cf
-0.37 % larger than drawn on the P side and 0.19 % on the N side, about 0.19 % and 0.10 % of stage gain.
+0.39 % larger than drawn on the P side and 0.19 % on the N side, about 0.19 % and 0.10 % of stage gain.
 
 Every figure in the table is from the extracted layout. The core's come from `signoff run signoff/core.toml`
 and `signoff extract signoff/core.toml core`, the bootstrap's from the same commands on a configuration that
