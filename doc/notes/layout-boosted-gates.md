@@ -4,7 +4,8 @@
 
 The stage bench at tt on the extracted core and bootstrap (`signoff sim signoff/lazmdac.toml stage --corner tt
 --samples 0`) gave a residue error of 0.447 % FS at 40 MS/s against 0.225 % on the schematic, and a tested
-phi2 common-mode error of 179.5 mV against 20.3 mV. Function and calibration were unchanged. The core alone
+phi2 common-mode error of 179.5 mV against 20.3 mV. Function and calibration were unchanged. That run is
+not repeated in this note. The core alone
 still held 76.3° of differential phase margin on the same extraction.
 
 The short stage deck shows the same thing in 43 periods. At tt, after the step from code 15 to code 7, the
@@ -54,8 +55,8 @@ phi2 the flip gate reached 1.32 V in the run without the CMFB's wiring, which ke
 switches conduct only while the outputs stay near vcm. Once a code step throws the common mode up, the short
 switches cannot pull the outputs back in phi1, the flip switches open the feedback in phi2, and the common
 mode stays high through the settling periods. In the first of these two runs the outputs climbed to 0.98 V
-in phi1 of period 24 with the short on. The other boosted gates hold 22 fF to 35 fF and lose 0.17 V to 0.23 V of boost, which
-costs little in this deck.
+in phi1 of period 24 with the short on. The other boosted gates hold 22 fF to 35 fF and lose 0.17 V to
+0.23 V of boost, which costs little in this deck.
 
 The CMFB's own wiring is a second, smaller effect. Its bottom plates hold 23.6 fF and 22.6 fF, most of it to
 vbpl and vss, and vcmfb couples 3.5 fF to each of the phase inverters' outputs. On their own they raise the
@@ -85,21 +86,31 @@ falls back into the high common mode at code 7. The tested error at code 7 and c
 bootstraps' boost capacitors enlarged from 152 fF to 294 fF and no wiring added. It lifts the flip gate to
 1.56 V and removes the code 7 failure, as removing the gates' wiring does.
 
-At ss 1.08 V 0 C the fixed layout still fails, and there it fails even at code 15, where the flip gate
-reaches only 1.34 V. The schematic's run stopped with "timestep too small" at 0.94 us, in period 35, so it
-has no input rows.
+At ss 1.08 V 0 C the layout fails before and after the fix, and there it fails even at code 15. The flip gate
+reaches 1.23 V before the fix, 1.34 V after it and 1.53 V in the schematic (period 19). The larger boost
+capacitors lift it to 1.47 V and do not mend this corner, so there the flip and short gates are not the
+whole cause. That run used reltol=1e-4, because at 1e-3 it stopped with "timestep too small" at 0.18 us.
+Without the wiring on all twelve boosted gates the corner works again except for the common mode at code 7,
+and without the CMFB's wiring it still fails. At 1.08 V every boosted switch needs its boost, the input,
+Cf sampling, top-plate and sub-DAC switches as well as the flip and short. The schematic's run stopped with
+"timestep too small" at 0.94 us, in period 35, so it has no input rows.
 
 | Core in the deck, ss 1.08 V 0 C | Code 15 tested | Code 15 tested holds | Code 7 tested | Code 7 tested holds | Input ±0.396 V held |
 |---|---|---|---|---|---|
 | Schematic | 13.1 mV | 0.404 V | 14.7 mV | 0.398 V to 0.400 V | not reached |
+| Extracted before the fix | 147 mV | 0.046 V to 0.268 V | 185 mV | 0.130 V to 0.252 V | +0.275 V, -0.130 V |
 | Extracted after the fix | 216 mV | 0.199 V to 0.364 V | 315 mV | 0.175 V to 0.318 V | +0.324 V, -0.261 V |
+| After the fix, flip and short boost capacitors 14 um x 14 um | 193 mV | 0.206 V to 0.338 V | 110 mV | 0.258 V to 0.324 V | ±0.266 V |
+| After the fix, without the CMFB's wiring | 189 mV | 0.207 V to 0.399 V | 306 mV | 0.191 V to 0.329 V | +0.368 V, -0.275 V |
+| After the fix, without the wiring on all twelve boosted gates | 18.5 mV | 0.403 V | 66.7 mV | 0.391 V to 0.392 V | +0.393 V, -0.393 V |
 
 ## Still open
 
-- The flip and short gates need more of their boost back, at ss 0 C most of all. A bootstrap for each
-  switch, next to it, would shorten the two longest gate nets, and a larger boost capacitor for these two
-  would cover their load. A larger capacitor must be checked against the gate's limit of vdd + 50 mV above
-  its terminal at ff 1.32 V.
+- The boosted gates need more of their boost back, at ss 0 C all twelve of them. The bootstrap was sized
+  for 3 fF of gate wiring and now drives 24 fF to 33 fF. Either its boost capacitor grows for that load, or
+  each switch gets its bootstrap beside it so that the gate nets stay short. A larger capacitor must be
+  checked against the gate's limit of vdd + 50 mV above its terminal at ff 1.32 V.
+- At ss 0 C, even without any gate wiring, the tested common mode at code 7 is 67 mV off.
 - The CMFB's bottom plates carry 23 fF of wiring each, most of it to vbpl, and add about 10 mV to the tested
   common-mode error.
 - The whole stage bench was not rerun on the fixed layout. The short deck ran at tt and ss 1.08 V 0 C only.
@@ -118,3 +129,5 @@ python3 -m measure.cycle_post deck.sp
 Each variant is a copy of spice/ in which core.sp includes the netlist from `signoff extract
 signoff/core.toml core`, with the named wiring capacitors taken out, and bootstrap.sp is either kept or
 replaced by the netlist from `signoff extract signoff/core.toml bootstrap`. The other cells are schematics.
+For the rows with larger boost capacitors, the cap_cmim lines of the flip and short bootstraps in the
+extracted core were changed from 10 um x 10 um to 14 um x 14 um.
