@@ -30,7 +30,7 @@ XMTN vcmi gt sum_n vss sg13_lv_nmos w=1u l=0.13u
 * turn-on, which dropped the output common mode by 0.12 V at every phi2 start. At an output of 0.40 V the
 * gate then sees about 1.18 V at ss 1.08 V, 50 mV more than the bootstrap itself allows.
 XGF vcm gf s_flip vdd vss bootstrap
-XMFP outp gf cfb_p vss sg13_lv_nmos w=4u l=0.13u  $ in the loop, 1 kohm budget at ss, not yet measured with the gate boosted from vcm
+XMFP outp gf cfb_p vss sg13_lv_nmos w=4u l=0.13u  $ in the loop, 1 kohm budget at ss, measured by make switch-ron and the core's bootstrap_ron row
 XMFN outn gf cfb_n vss sg13_lv_nmos w=4u l=0.13u
 
 * OUTPUT SHORT
