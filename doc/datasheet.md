@@ -125,6 +125,19 @@ preamplifier ahead of the latch"). The tt threshold of the comparator varies wit
 over 5 seeds (bench/comparator_decision.sp). The sense offset is 1.51 mV sigma, mean -0.20 mV and largest
 3.00 mV over 30 seeds at tt (`make sense-offset`).
 
+### Checks asked for by the reviews
+
+| Check | Result | Run |
+|---|---|---|
+| OTA offset at ss 1.08 V 85 C: code 14 with 9 mV (3 sigma) forced in series with one input device, each polarity | all 8 tested periods pass, and those of code 15 too | `signoff sim signoff/lazmdac.toml offset --corner ss_hot --samples 0` (project row ota_offset_ss_hot) |
+| Feedthrough of the 10-bit mode at tt with and without the cross dummies | -137.1 dBFS with, -136.9 dBFS without | `make feedthrough-dummies`, with the 12-period wake and 12 samples used before the record was shortened |
+| On-resistance of a bootstrapped 4 um switch on the extracted bootstrap, 0.35 V to 0.85 V | 576 ohm worst, at ss 1.08 V 0 C | `signoff run signoff/core.toml` (project row bootstrap_ron, at most 1 kohm) |
+
+All three are from the schematic except the last, which is from the extracted bootstrap. The 9 mV covers
+the input pair's mismatch (1.9 mV sigma from the kit's 3.9 mV um per device on 64 um by 0.13 um) and the
+loads' share (0.45 mV sigma at the input). With and without the dummies the feedthrough is far below the
+-60 dBFS stretch bar, so the bench does not resolve their share.
+
 Three block targets of the lazmdac architecture (section Blocks) are missed and stay open:
 
 - The OTA's Vdsat is 100 mV to 115 mV at 85 C against 75 mV. The weak-inversion floor 2nkT/q is 76 mV to 78 mV
