@@ -97,7 +97,7 @@ take most of it.
 | Command | Does |
 |---|---|
 | `make` | builds the logic library and runs the stage bench at the typical corner, printing its figures |
-| `make test` | CI's checks: the build, the logic's lint, bench and reset test, the measurement tests, `signoff run` on signoff/lazmdac.toml, and the open items |
+| `make test` | CI's checks: the build with the layout, the logic's lint, bench and reset test, the measurement tests, `signoff run` on signoff/core.toml (the drawn core alone) and on signoff/lazmdac.toml (the stage), and the open items |
 | `make layout` | draws the core and the bootstrap into build/gds/ |
 | `make layout-png` | redraws the plot of the core in doc/core_layout.png |
 | `make layout-check` | DRC and LVS of the core (`signoff run signoff/core.toml --only drc,lvs`) |
@@ -108,10 +108,13 @@ take most of it.
 | `make subdac-wait` | inputs 1 mV and 0.1 mV from each sub-ADC threshold after an opposite decision, at tt and ss_cold |
 | `make cm-code-step` | the phi2 common mode through code steps 15 to 0 and 0 to 15 at tt, ss_hot and ff_cold |
 | `make booster-pm` | the phase margin of each gain-boost loop at every corner |
+| `make feedthrough-dummies` | the 10-bit feedthrough at tt with the cross dummies and with them removed from a copy of the cells |
+| `make settling-codes` | the residue error at mid-phi2 and at the end of phi2 at codes 8 to 11, 10-bit mode, at every corner (short stage deck) |
+| `python3 -m measure.crossings` | the block benches, the booster bench and the short stage deck at the crossings outside the locked corners, as a table |
 | `python3 -m measure.cycle` | writes the short stage deck: the analog stage at the logic's timing with fixed codes, for one block's repair at one corner (`measure.cycle_post` prints its table) |
 
 The project needs these tools on the path: ngspice 45 with XSPICE and d_cosim, Verilator 5, Icarus Verilog,
-Python 3 with pytest, GNU make, KLayout 0.30, the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the sign-off command of
+Python 3 with pytest, GNU make, KLayout 0.30, Magic and Netgen (for signoff's LVS), the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the sign-off command of
 this machine. `signoff` judges every row of the specification. Only a run whose last line is
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in signoff/pending.
 
