@@ -38,9 +38,12 @@ stage: build
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# the run times are printed whatever the verdict, and the verdict is kept
 signoff: build
 	$(SIGNOFF) run $(CORE)
-	$(SIGNOFF) run $(CONFIG)
+	status=0; $(SIGNOFF) run $(CONFIG) || status=$$?; \
+	  echo "Bench run times:"; $(PYTHON) -m measure.bench_times build/signoff/core; \
+	  $(PYTHON) -m measure.bench_times build/signoff/lazmdac; exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"

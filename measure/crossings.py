@@ -33,12 +33,14 @@ DECKS = ["switch_ron", "comparator_decision", "sense_threshold", "ota_gain", "bi
 SHOWN = {
     "switch_ron": ["ron_max_ohm"],
     "comparator_decision": ["threshold_mv", "decision_ns", "kickback_mv"],
-    "sense_threshold": ["threshold_mv", "threshold_worst_mv", "threshold_error_mv"],
+    "sense_threshold": ["threshold_pos_mv", "threshold_neg_mv", "threshold_pos_cmdown_mv", "threshold_pos_cmup_mv",
+                        "threshold_neg_cmdown_mv", "threshold_neg_cmup_mv", "threshold_bracketed"],
     "ota_gain": ["a0_low_db", "a0_high_db", "vds_margin_mv"],
     "bias_code": ["step_ratio", "mode_ratio_code0", "mode_ratio_code15", "idd_pd_na"],
     "stability": ["pm_diff_deg", "pm_cm_deg"],
     "core_stability": ["pm_diff_deg"],
     "booster": ["pm_min_deg"],
+    "subdac_wait": ["failures", "residue_error_max_pct"],
 }
 
 
@@ -127,7 +129,8 @@ def run_cycle(crossing):
 
 
 def cycle_figures(table):
-    """Tested periods that pass, worst phi2 common mode of the tested periods, and the steps' residues."""
+    """Tested periods that pass, worst phi2 common mode of the tested periods, and each input's decision and residue
+    error against 2 Vin - D Vref for the decision taken."""
     rows = [line.split() for line in table.splitlines()[1:] if line.split()]
     tested = [row for row in rows if "T" in row[1]]
     figures = []
@@ -139,8 +142,11 @@ def cycle_figures(table):
     for row in rows:
         if "@" in row[1]:
             vin = float(row[1].split("@")[1])
-            expected = 2 * vin - (0.4 if vin > 0.1 else -0.4 if vin < -0.1 else 0.0)
-            figures.append((f"residue_error_at_{row[1].split('@')[1]}_mv", f"{(float(row[9]) - expected) * 1000:.2f}"))
+            decision = int(row[7]) - int(row[8])
+            expected = 2 * vin - decision * 0.4
+            label = row[1].split("@")[1]
+            figures.append((f"decision_at_{label}", str(decision)))
+            figures.append((f"residue_error_at_{label}_mv", f"{(float(row[9]) - expected) * 1000:.2f}"))
     return figures
 
 

@@ -26,54 +26,60 @@ doc/design_review.rst, and doc/notes/ keeps a note on each design failure met so
 
 ## Results
 
-From the run of .ci/run on a clean clone on 22 December 2026 (`signoff run signoff/lazmdac.toml`). Every
-figure is from the schematic. The core was drawn after that run and is checked on its own (datasheet, section
-Layout), while the stage's configuration still simulates the core's schematic. The model is not built. That run
-had not finished its feedthrough_8b, search and booster benches when this table was written, so the rows
-marked "single run" come from `signoff sim` at the corner named, on the same circuits with longer feedthrough
-records, and the other corners of those rows stand in the CI log only.
+From the run of .ci/run on a clean clone of commit 64a9ecd on 22 December 2026 (`make test`, which runs
+`signoff run signoff/core.toml` and then `signoff run signoff/lazmdac.toml`). Every stage figure is from the
+schematic. The drawn core is judged on its own extraction by signoff/core.toml (pm_diff_core and
+bootstrap_ron), while the stage's configuration still simulates the core's schematic (open item
+stage_on_drawn_core). The model, the logic's own bench and its flow are not built.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | function_tt: stage bench failures at tt | 0 | 0 | tt | met |
-| function: stage bench failures at every corner | 0 | 0 at tt, ss_cold and ff_cold; no figure at ss_hot | ss_hot | pending |
-| calibration_time: sample clocks to done | 64 | 56.63 | tt, ss_cold, ff_cold; no figure at ss_hot | pending |
-| residue_40m | 0.4 % FS | 0.255 % FS | tt; no figure at ss_hot | pending |
-| residue_40m_mismatch (10 samples at tt) | 0.4 % FS | 0.274 % FS over tt and samples 1 to 4 and 6 to 9; no figure from samples 5 and 10 | tt | pending |
-| residue_2m5 | 0.4 % FS | 0.313 % FS | ss_cold; no figure at ss_hot | pending |
-| residue_2m5_mismatch (10 samples at tt) | 0.4 % FS | 0.151 % FS over tt and samples 1 to 4 and 6 to 9; no figure from samples 5 and 10 | tt | pending |
-| power_40m at tt | 0.6 mW | 0.272 mW (0.312 mW in a single run after the booster change) | tt | met |
-| power_2m5 at tt (stretch) | 60 µW | 15.6 µW | tt | met |
+| function: stage bench failures at every corner | 0 | 0 | every corner | met |
+| calibration_time: sample clocks to done | 64 | 56.63 | every corner | met |
+| residue_40m | 0.4 % FS | 0.273 % FS | ss_hot | met |
+| residue_40m_mismatch (10 samples at tt) | 0.4 % FS | 0.237 % FS | tt | met |
+| residue_2m5 | 0.4 % FS | 0.305 % FS | ff_cold | met |
+| residue_2m5_mismatch (10 samples at tt) | 0.4 % FS | 0.554 % FS (0.087 % FS to 0.272 % FS in the other samples) | sample 9 | pending |
+| power_40m at tt | 0.6 mW | 0.270 mW | tt | met |
+| power_2m5 at tt (stretch) | 60 µW | 15.5 µW | tt | met |
 | bias_open: rises of done with ibias open | 0 | 0 | every corner | met |
-| feedthrough_10b (and its -60 dBFS stretch row) | -48 dBFS | -134.6 dBFS | ss_hot | met |
-| feedthrough_8b (and its -60 dBFS stretch row) | -48 dBFS | -124.7 dBFS (single run) | tt | met at tt |
-| pm_diff | 60° | 77.0° | ss_cold | met |
-| pm_cm | 45° | 70.3° | ss_cold | met |
-| search: search result against the sweep | 1 code | 0 at tt (single run: search 9, sweep 9); no figure at ss_hot | ss_hot | pending |
+| feedthrough_10b (and its -60 dBFS stretch row) | -48 dBFS | -135.4 dBFS; no figure at ss_hot ("timestep too small") | ss_cold | pending |
+| feedthrough_8b (and its -60 dBFS stretch row) | -48 dBFS | -122.0 dBFS; no figure at ss_cold ("timestep too small") | ss_hot | pending |
+| pm_diff | 60° | 79.2° | ss_cold | met |
+| pm_cm | 45° | 69.9° | ss_cold | met |
+| search: search result against the sweep | 1 code | 0 | every corner | met |
 | logic_reset: unknown outputs after reset | 0 | 0 | no corner | met |
-| booster_pm (project): gain-boost loop margin | 60° | 61.1° (single runs of `make booster-pm` after the booster change) | ff_cold | met |
-| phi2_cm_40m, phi2_cm_2m5 (project): tested common-mode error | 25 mV | 26.7 mV, 34.3 mV | ff_cold | pending |
-| sweep_code0_fails (project): code 0 passing in the sweep | 0 | 0 at tt (single run); no figure at ss_hot | ss_hot | pending |
+| pm_diff_core (core configuration, extracted core) | 60° | 78.9° | ss_cold | met |
+| bootstrap_ron (project, core configuration, extracted bootstrap) | 1 kΩ | 576 Ω | ss_cold | met |
+| booster_pm (project): gain-boost loop margin | 60° | 61.1° | ff_cold | met |
+| ota_offset_ss_hot (project): tested periods failing with 9 mV at the OTA input | 0 | 0 | ss_hot | met |
+| phi2_cm_40m (project): tested common-mode error, 10-bit mode | 25 mV | 22.1 mV | ss_hot | met |
+| phi2_cm_2m5 (project): tested common-mode error, monitor mode | 25 mV | 29.1 mV | ff_cold | pending |
+| sweep_code0_fails (project): code 0 passing in the sweep | 0 | 0 | every corner | met |
 | model_agreement, sndr_monitor, logic_bench | | not built | | pending |
 | flow_setup, flow_hold, flow_route, power goal | | not built | | pending |
 
-At ss 1.08 V 85 C, and in mismatch samples 5 and 10 at tt, that run's stage transient stopped with
-"timestep too small" at a strobe of the inverter sense during a search, so those runs gave no stage figure.
-The sense is now differential and its reset ends two gates after ph1 (design note "Sense: the autozero
-stored the next stage's share, and the stop at ss 85 C"). Single runs since then (`signoff sim
-signoff/lazmdac.toml stage --corner C --samples 0`, schematic) give 0 failures at tt and at ss 1.08 V 85 C,
-with residue errors of 0.247 % FS and 0.119 % FS at tt and 0.271 % FS and 0.249 % FS at ss 1.08 V 85 C
-(40 MS/s, 2.5 MS/s), and calibration in 56.63 clocks at both. At tt the stage calibrates to code 10 in the
-10-bit mode and code 9 in the monitor mode, and at ss 1.08 V 85 C to codes 11 and 9. The search bench at
-ss 1.08 V 85 C finds code 10, as its sweep does, and code 0 fails. The other corners and the mismatch
-samples are not rerun with the new sense.
+The pm_diff_core figure is from `signoff run signoff/core.toml` on this session's main branch (commit
+c7c87d2), which holds the same core as 64a9ecd. The planted faults cmfb_sense_cap_decade (pm_cm falls to
+34.4° at ss_hot) and spine_via_layer (LVS fails) were caught in the same CI run.
+
+| Stage figure | tt | ss 1.08 V 85 C | ss 1.08 V 0 C | ff 1.32 V 0 C |
+|---|---|---|---|---|
+| Calibrated code, 10-bit / monitor | 10 / 9 | 11 / 9 | 11 / 9 | 9 / 8 |
+| Residue error, 40 MS/s / 2.5 MS/s | 0.176 / 0.090 % FS | 0.273 / 0.204 % FS | 0.244 / 0.272 % FS | 0.087 / 0.305 % FS |
+| Tested phi2 common-mode error, 10-bit / monitor | 16.9 / 22.6 mV | 22.1 / 21.0 mV | 16.7 / 23.5 mV | 20.4 / 29.1 mV |
+| Feedthrough, 10-bit / monitor | -137.2 / -124.2 dBFS | no figure / -122.0 dBFS | -135.4 dBFS / no figure | -138.2 / -125.0 dBFS |
 
 ## Run times
 
-Each heavy transient runs for about half an hour on a machine with eight runs in parallel, far over the
-5 minutes that the plan allowed, because a converting stage costs about 40 ms an accepted time point
-(design note "Stage bench: run time of the whole stage"). Single runs at tt took, with five to eight other
-runs on the same eight cores (`signoff sim ... --corner tt --samples 0`, 22 December 2026):
+The whole of .ci/run took 86 minutes 19 seconds on the clean clone of commit 64a9ecd, and 3759 s (62.7
+minutes) in the project's CI on the same commits, against the 120 minutes that CI allows and the 60 that the
+project aims at. The stage's 14 runs (4 corners and 10 mismatch samples) take most of it, because a
+converting stage costs about 40 ms an accepted time point (design note "Stage bench: run time of the whole
+stage"). `make signoff` prints a table of every bench's runs after the verdict, with the longest run and the
+sum over runs, read from the run folders' file times. Single runs at tt before the records were shortened
+took, with five to eight other runs on the same eight cores (`signoff sim ... --corner tt --samples 0`):
 
 | Bench | Run time at tt |
 |---|---|
@@ -83,14 +89,8 @@ runs on the same eight cores (`signoff sim ... --corner tt --samples 0`, 22 Dece
 | feedthrough_8b (likewise) | 1146 s |
 | bias_open | 533 s |
 | booster (four loops, four cases each) | 70 s |
-
-The stage and feedthrough records were shortened after these runs (12 samples a mode in the stage, 12 at each
-code in the feedthrough benches). The run of .ci/run on a clean clone had taken 80 minutes when this was
-written, with its feedthrough_8b, search and booster benches still running and other simulations
-sharing the cores for part of that time, so the whole CI run is expected between 90 and 100 minutes against
-the 120 that CI allows and the 60 that the project aims at. signoff takes the benches in the order of the
-specification's rows, so the search bench, the longest single run at about 30 minutes, starts last. The stage's 14 runs (4 corners and 10 mismatch samples)
-take most of it.
+| core_stability (extracted core, core configuration) | 55 s at ss_cold, the longest of four |
+| switch_ron (extracted bootstrap, core configuration) | 7 s |
 
 ## Use
 

@@ -66,32 +66,30 @@ done stays low and the stage stops until pd or mode changes.
 
 ## Stage results
 
-The stage converts in both modes on the schematic at all four corners, two of them run before the sense
-changed (see below): the search finds a code, done rises 56.6 periods after pd or the mode change, and
-every decision and residue of the step sequence is within its limits. The README's results table gives every row from the CI run, with its worst corner.
+The stage converts in both modes on the schematic at all four corners: the search finds a code, done rises
+56.6 periods after pd or the mode change, and every decision and residue of the step sequence is within its
+limits. The figures below are from the run of .ci/run on a clean clone of commit 64a9ecd on 22 December
+2026, on the schematic. The README's results table gives every row of that run with its worst corner.
 
-| Figure | tt | ss 1.08 V 85 C | ss 1.08 V 0 C | ff 1.32 V 0 C |
-|---|---|---|---|---|
-| Calibrated code, 10-bit mode | 10 | 11 | 11 | 9 |
-| Calibrated code, monitor mode | 9 | 9 | 9 | 8 |
-| Worst residue error, 40 MS/s / 2.5 MS/s | 0.247 / 0.119 % FS | 0.271 / 0.249 % FS | | |
-| Supply power at 40 MS/s after calibration | 0.272 mW | 0.267 mW | 0.264 mW | 0.281 mW |
-| Supply power at 2.5 MS/s after calibration | 15.6 uW | 13.4 uW | 12.9 uW | 16.6 uW |
-| Worst phi2 common-mode error of the tested periods, 10-bit / monitor | 20.8 / 23.5 mV | 91.1 / 20.9 mV | 26.2 / 21.2 mV | 26.7 / 34.4 mV |
+| Figure | tt | ss 1.08 V 85 C | ss 1.08 V 0 C | ff 1.32 V 0 C | Limit |
+|---|---|---|---|---|---|
+| Calibrated code, 10-bit mode | 10 | 11 | 11 | 9 | |
+| Calibrated code, monitor mode | 9 | 9 | 9 | 8 | |
+| Worst residue error, 40 MS/s | 0.176 % FS | 0.273 % FS | 0.244 % FS | 0.087 % FS | 0.4 % FS |
+| Worst residue error, 2.5 MS/s | 0.090 % FS | 0.204 % FS | 0.272 % FS | 0.305 % FS | 0.4 % FS |
+| Worst phi2 common-mode error of the tested periods, 10-bit mode | 16.9 mV | 22.1 mV | 16.7 mV | 20.4 mV | 25 mV (project) |
+| Worst phi2 common-mode error of the tested periods, monitor mode | 22.6 mV | 21.0 mV | 23.5 mV | 29.1 mV | 25 mV (project) |
+| Feedthrough, 10-bit mode | -137.2 dBFS | no figure | -135.4 dBFS | -138.2 dBFS | -48 dBFS |
+| Feedthrough, monitor mode | -124.2 dBFS | -122.0 dBFS | no figure | -125.0 dBFS | -48 dBFS |
 
-These figures are from the schematic, run by `signoff sim signoff/lazmdac.toml stage --corner C --samples 0`.
-The tt and ss 1.08 V 85 C columns come from the runs after the sense became differential and its reset was
-moved (design note "Sense: the autozero stored the next stage's share, and the stop at ss 85 C"). The
-ss 1.08 V 0 C and ff 1.32 V 0 C columns come from the runs of 22 December 2026 with the inverter sense,
-before the step sequence lost its ramp, and are not rerun. At ss 1.08 V 85 C the 91.1 mV is the second
-tested period of the code-7 step, whose full-scale step the common-mode loop does not follow at that
-code; the steps at codes 9 to 11 stay within 22.1 mV. The logic's bias power is not included, and ibias is
-sourced by the bench.
+Supply power after calibration at tt is 0.270 mW at 40 MS/s and 15.5 uW at 2.5 MS/s, without the logic's
+power, with ibias sourced by the bench. Over the 10 mismatch samples at tt the residue error is at most
+0.237 % FS at 40 MS/s, and at 2.5 MS/s 0.087 % FS to 0.272 % FS in nine samples and 0.554 % FS in sample 9,
+which misses the specification's 0.4 % FS and stays open.
 
-After the booster change (design note "OTA: stability of the gain-boost loops") the same run at tt calibrates
-to code 11 in the 10-bit mode and code 9 in the monitor mode, with 0.312 mW at 40 MS/s, 15.6 uW at 2.5 MS/s,
-residues of 0.232 % FS and 0.111 % FS and common-mode errors of 16.2 mV and 20.6 mV. The other corners have
-not been run with the new cell.
+The two feedthrough runs marked "no figure" stopped with "timestep too small" (at 127 ns on copy A's vcm
+node, and at 0.83 ns on its vrefp node), so those corners have no figure and the rows stay open. The phi2
+common mode of the monitor mode misses the project's 25 mV at ff 1.32 V 0 C.
 
 The feedthrough benches drive the analog stage from bench sources at the logic's timing, with no calibration
 cycles, first at the top tail code and then at code 0, and each copy has its own reference network. Both
@@ -149,6 +147,55 @@ Three block targets of the lazmdac architecture (section Blocks) are missed and 
   decisions, so a late decision delays the start of settling and never picks a wrong reference.
 - The bootstrap's small enable-logic nodes overshoot vdd + 50 mV by 45 mV to 100 mV for up to 110 ps an edge.
   No device on a boosted node does (design note "Bootstrap: edge overshoot on the enable logic").
+
+## Crossings
+
+The block benches, the booster bench and the short stage deck were run once at four crossings outside the
+locked corners: ss devices at 1.08 V and 0 C with typical capacitors, ff devices at 1.08 V and 85 C with
+best-case capacitors, and at 1.2 V and 27 C ss devices with best-case capacitors and ff devices with
+worst-case capacitors. Every figure is from the schematic, run by `python3 -m measure.crossings --jobs 2` on
+22 December 2026 (commit c7c87d2 with the table's figure names of this commit), in 17 min 43 s.
+
+| Figure | ss 1.08 V 0 C, cap typ | ff 1.08 V 85 C, cap bcs | ss 1.2 V 27 C, cap bcs | ff 1.2 V 27 C, cap wcs |
+|---|---|---|---|---|
+| Bootstrapped switch, largest on-resistance | 702 Ω | 605 Ω | 537 Ω | 442 Ω |
+| Comparator threshold (ideal 100 mV) | 105.5 mV | 88.6 mV | 100.7 mV | 91.9 mV |
+| Comparator decision time at 1 mV overdrive | 0.759 ns | 0.326 ns | 0.505 ns | 0.279 ns |
+| Sense threshold, plain / common mode -50 mV / +50 mV (ideal 360 mV) | 357.6 / 359.6 / 360.8 mV | 358.8 / 360.6 / 360.5 mV | 359.6 / 362.4 / 365.0 mV | 359.5 / 361.3 / 361.5 mV |
+| OTA A0 at outputs of 0.40 V and 0.80 V, code 15 | 69.6 dB | 65.1 dB | 71.4 dB | 69.1 dB |
+| OTA worst Vds - Vdsat, code 15 | 31.2 mV | -17.0 mV | 31.0 mV | -3.4 mV |
+| Bias, monitor-mode division at code 0 / code 15 | 15.7 / 15.7 | 10.0 / 14.0 | 15.7 / 15.6 | 14.6 / 15.5 |
+| Supply current with pd high | 0.46 nA | 148 nA | 0.81 nA | 15.3 nA |
+| Differential / common-mode phase margin, OTA deck | 78.9° / 70.9° | no figure at code 0, 10-bit mode | 80.3° / 78.4° | 81.8° / 82.7° |
+| Differential phase margin, core deck | no figure (operating point) | 83.4° | 81.6° | 83.3° |
+| Gain-boost loop phase margin | no figure (operating point) | no figure | 62.4° | 63.5° |
+| Sub-DAC wait, failures / largest residue error | 0 / 0.79 % FS | 0 / 1.01 % FS | 0 / 0.83 % FS | 0 / 0.91 % FS |
+| Short stage deck, tested periods passing at code 15 / code 9 | 4 / 3 | 3 / 1 | 4 / 4 | 3 / 4 |
+| Short stage deck, tested phi2 common-mode error | 22.7 mV | 29.0 mV | 15.5 mV | 19.1 mV |
+| Short stage deck, residue error at ±0.396 V (decision ±1) | +1.7 / -1.9 mV | +2.3 / -2.4 mV | +1.8 / -1.9 mV | +0.1 / -0.2 mV |
+| Short stage deck, residue error at ±0.11 V (decision 0) | +0.8 / -0.7 mV | +1.5 / -1.5 mV | +0.6 / -0.8 mV | +0.6 / -0.6 mV |
+
+The short stage deck runs the 10-bit mode at codes 15 and 9 after a 16-period wake, with the bench's own
+phases, and its residue errors include the stage's static offset. The sub-DAC wait bench's residue error
+is taken against the bench comparator's threshold, not the stage's (design note "Comparator: the threshold
+in the stage is not the bench threshold").
+
+What the crossings found, and what stays open:
+
+- The operating point fails in three decks: the core deck in the monitor mode at code 15 at ss 1.08 V 0 C
+  with typical capacitors, the OTA deck at code 0 in the 10-bit mode at ff 1.08 V 85 C (the loop gain never
+  crosses 0 dB, so the operating point found is not the amplifier's), and the booster bench at both 1.08 V
+  crossings. These decks find their operating point from seeds taken at tt, and this is the open item
+  booster_operating_point.
+- At ff 1.08 V 85 C the OTA's headroom is 17 mV short at code 15, as at ff 1.32 V 0 C, and leakage raises
+  the monitor-mode tail at code 0 to a tenth of the 10-bit tail rather than a sixteenth. The tested phi2
+  common mode is 29.0 mV off, over the project's 25 mV, as in the monitor mode at ff 1.32 V 0 C.
+- In both ff crossings the first tested period after the wake reads not settled with 0.400 V at the strobe,
+  and the three after it pass. This is not traced. The product's search tests code 7 first, and at the four
+  locked corners the search bench's sweep agrees with the search, so the first period changed no result
+  there.
+- Code 9 passes 1 of 4 tested periods at ff 1.08 V 85 C, with 0.356 V to 0.359 V at the strobe against a
+  threshold near 0.359 V, so the search would take a higher code there. This is the calibration working.
 
 ## Layout
 
