@@ -197,7 +197,7 @@ feedthrough-dummies:
 	  cp spice/*.sp $$dir/spice/; cp bench/feedthrough_10b.sp bench/nextstage.sp bench/feedthrough_10b_stimulus.inc $$dir/bench/; \
 	  if [ $$variant = without ]; then sed -i '/^XD[RS][PN] /d' $$dir/spice/inputs.sp; fi; \
 	  sed -i 's|\$$ROOT|$(CURDIR)|g' $$dir/spice/lazmdac.sp; \
-	  sed -i '1a .lib cornerMOSlv.lib mos_tt\n.lib cornerCAP.lib cap_typ\n.temp 27\n.option method=gear reltol=1e-3 trtol=20' $$dir/bench/feedthrough_10b.sp; \
+	  sed -i '1a .lib cornerMOSlv.lib mos_tt\n.lib cornerCAP.lib cap_typ\n.temp 27\n.option method=gear reltol=1e-3 trtol=7' $$dir/bench/feedthrough_10b.sp; \
 	  cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $$dir/bench/; echo "set num_threads=1" >> $$dir/bench/.spiceinit; \
 	  (cd $$dir/bench && PDK=ihp-sg13g2 ngspice -b feedthrough_10b.sp > feedthrough_10b.log 2>&1 && \
 	    SIGNOFF_DIR=. SIGNOFF_VDD=1.2 PYTHONPATH=$(CURDIR) $(PYTHON) -m measure.feedthrough_post feedthrough_10b > figures.txt) & \

@@ -70,7 +70,7 @@ def deck(corner, mode, codes, wake, inputs, periods=None):
              f".param vdd={vdd}", f".temp {temp}",
              f".lib cornerMOSlv.lib mos_{process}", f".lib cornerCAP.lib cap_{cap}",
              f".include {ROOT / 'spice/lazmdac.sp'}", f".include {ROOT / 'bench/nextstage.sp'}",
-             ".option method=gear reltol=1e-3 trtol=20",
+             ".option method=gear reltol=1e-3 trtol=7",
              "VDD vdd 0 {vdd}", "VREFP refp_src 0 0.8", "VREFN refn_src 0 0.4", "VVCM vcm_src 0 0.6",
              "RREFP refp_src vrefp 20", "RREFN refn_src vrefn 20", "RVCM vcm_src vcm 20", "IBIAS 0 ibias 10u"]
 

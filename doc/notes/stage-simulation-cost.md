@@ -55,3 +55,9 @@ deck, and kept reltol at 1e-3. A short stage deck at tt (measure.cycle, 10-bit m
 At 20 the converted samples agree to 0.1 mV (0.01 % of full scale) and the run took 23 % less time on the
 same loaded machine; at 40 the samples move by 0.4 mV, so we stopped at 20. Trapezoidal integration at the
 default trtol took 19 % fewer points but moved a tested residue by 2.4 mV.
+
+The raise never reached the whole-stage runs. ngspice lowers trtol to 1 in every deck with XSPICE 'A'
+devices, and the stage, search and bias_open decks carry the logic through d_cosim, so they ran at trtol 1
+before and after. The short stage deck above drives the analog stage from sources and did take the 20. The
+option is back at 7, since the feedthrough benches stopped at the ss corners with 20 (design note
+"Feedthrough benches: the transient stopped at the ss corners").
