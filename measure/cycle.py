@@ -1,6 +1,6 @@
 """Short stage deck: the analog stage driven at the logic's timing, with fixed codes and no search.
 
-python3 -m measure.cycle [--corner tt] [--mode 10b] [--codes 15,0] [--wake 16] [--inputs 0,0.396] > deck.sp
+python3 -m measure.cycle [--corner tt] [--mode 10b] [--codes 15,0] [--wake 16] [--inputs 0,0.396] [--seed 9] > deck.sp
 
 The deck reproduces a tested cycle or a conversion in a few periods of the stage's own phases, with the
 next stage's load, the stage-2 source and the code changes that the search makes."""
@@ -60,17 +60,30 @@ def logic_wave(tick, periods, value):
     return points
 
 
-def deck(corner, mode, codes, wake, inputs, periods=None):
+def models(process, cap, seed):
+    """The kit's model sections, and with a seed the mismatch sections that sign-off loads for that sample.
+
+    Every section that sign-off loads is loaded here, in its order, because each draw takes the next number
+    of one random sequence. The devices then draw what they draw in the stage bench's run of that sample."""
+    if seed is None:
+        return [f".lib cornerMOSlv.lib mos_{process}", f".lib cornerCAP.lib cap_{cap}",
+                ".option method=gear reltol=1e-3 trtol=20"]
+    diode = process if process in ("ss", "ff") else "tt"
+    return [f".lib cornerMOSlv.lib mos_{process}_mismatch", f".lib cornerMOShv.lib mos_{process}_mismatch",
+            f".lib cornerRES.lib res_{cap}_mismatch", f".lib cornerCAP.lib cap_{cap}_mismatch",
+            f".lib cornerHBT.lib hbt_{cap}_mismatch", f".lib cornerDIO.lib dio_{diode}", ".include sg13g2_bondpad.lib",
+            f".option seed={seed} method=gear reltol=1e-3 trtol=20"]
+
+
+def deck(corner, mode, codes, wake, inputs, periods=None, seed=None):
     process, cap, vdd, temp = CORNERS[corner]
     tick = TICK[mode]
     periods = periods or schedule(codes, wake, inputs)
     start = lambda number: (START + 4 * number) * tick
 
-    lines = [f"lazmdac short stage deck: {mode} mode, codes {codes}, {corner}",
-             f".param vdd={vdd}", f".temp {temp}",
-             f".lib cornerMOSlv.lib mos_{process}", f".lib cornerCAP.lib cap_{cap}",
+    lines = [f"lazmdac short stage deck: {mode} mode, codes {codes}, {corner}" + (f", mismatch seed {seed}" if seed else ""),
+             f".param vdd={vdd}", f".temp {temp}", *models(process, cap, seed),
              f".include {ROOT / 'spice/lazmdac.sp'}", f".include {ROOT / 'bench/nextstage.sp'}",
-             ".option method=gear reltol=1e-3 trtol=20",
              "VDD vdd 0 {vdd}", "VREFP refp_src 0 0.8", "VREFN refn_src 0 0.4", "VVCM vcm_src 0 0.6",
              "RREFP refp_src vrefp 20", "RREFN refn_src vrefn 20", "RVCM vcm_src vcm 20", "IBIAS 0 ibias 10u"]
 
@@ -83,11 +96,14 @@ def deck(corner, mode, codes, wake, inputs, periods=None):
         sources.append((f"VT{bit}", f"l_t{bit}_n", logic_wave(tick, periods, lambda period, index, bit=bit: period.code < bit)))
     lines += ["VEN l_en 0 {vdd}", f"VMSEL l_msel 0 {'{vdd}' if mode == '8b' else 0}"]
 
-    # stage-2 source: holds through our phi1 and past the opening of our input switches, vcm in our phi2
+    # stage-2 source: holds through our phi1 and past the opening of our input switches, vcm in our phi2.
+    # The sensor holds each level through the whole period, as in the stage bench.
     drive = [(0.0, 0.0)]
     for number, period in enumerate(periods):
         rise, fall = start(number) + SOURCE_SETTLE, start(number) + 2 * tick + SOURCE_HOLD
-        drive += [(rise, 0.0), (rise + EDGE, period.vin), (fall, period.vin), (fall + EDGE, 0.0)]
+        drive += [(rise, drive[-1][1]), (rise + EDGE, period.vin)]
+        if mode == "10b":
+            drive += [(fall, period.vin), (fall + EDGE, 0.0)]
     active = ("src_rp", "src_rn") if mode == "10b" else ("src_sp", "src_sn")
     idle = ("src_sp", "src_sn") if mode == "10b" else ("src_rp", "src_rn")
     sources += [("VINP", active[0], differential(drive, 1)), ("VINN", active[1], differential(drive, -1))]
@@ -130,10 +146,11 @@ def main():
     parser.add_argument("--codes", default="15")
     parser.add_argument("--wake", type=int, default=16)
     parser.add_argument("--inputs", default="0,0.396,-0.396,0.11,0.09,-0.09,-0.11")
+    parser.add_argument("--seed", type=int, help="mismatch sample, as sign-off's SIGNOFF_SEED")
     options = parser.parse_args()
     codes = [int(code) for code in options.codes.split(",")]
     inputs = [float(value) for value in options.inputs.split(",")] if options.inputs else []
-    print(deck(options.corner, options.mode, codes, options.wake, inputs), end="")
+    print(deck(options.corner, options.mode, codes, options.wake, inputs, seed=options.seed), end="")
 
 
 if __name__ == "__main__":
