@@ -93,26 +93,23 @@ XPSD pscale en vdd vdd sg13_lv_pmos w=1u l=0.13u
 * INPUT COMMON MODE
 * vcmi = Vgs of an input-pair replica on top of tnode. tnode is the difference of
 * a dense L = 0.13 um diode and a sparse L = 0.5 um follower, which keeps the tail
-* Vds near 0.13 V over code, mode and corner. The follower carries XCM4's current less
-* XCM1's, so XCM4 takes four units against one. With two, the mirrors' mismatch moved
-* the small difference, and with it vcmi, by tens of millivolts.
+* Vds near 0.13 V over code, mode and corner.
 XTD1 tdiode pscale vdd vdd sg13_lv_pmos w=4u l=1u
 XTD2 tdiode tdiode vss vss sg13_lv_nmos w=0.5u l=0.13u
 XTDD tdiode en_b vss vss sg13_lv_nmos w=1u l=0.13u
 XCM1 vcmi pscale vdd vdd sg13_lv_pmos w=4u l=1u
 XCM2 vcmi vcmi tnode vss sg13_lv_nmos w=2u l=0.13u  $ input-pair density
-XCM3 vdd tdiode tnode vss sg13_lv_nmos w=2.35u l=0.5u  $ sets the tail Vds, sized for tnode at tt as before
-XCM4 tnode vbn vss vss sg13_lv_nmos w=12.5u l=0.2u ng=4
+XCM3 vdd tdiode tnode vss sg13_lv_nmos w=0.85u l=0.5u  $ sets the tail Vds
+XCM4 tnode vbn vss vss sg13_lv_nmos w=6.25u l=0.2u ng=2
 XCMD vcmi en_b vss vss sg13_lv_nmos w=1u l=0.13u
 
 * NMOS CASCODE BIAS
-* dnode copies the booster source level, vcmi less a sparse L = 0.5 um follower. The
-* follower's current is a difference as in the input common mode, hence four units here too.
+* dnode copies the booster source level, vcmi less a sparse L = 0.5 um follower.
 XNC1 vbnc pscale vdd vdd sg13_lv_pmos w=4u l=1u
 XNC2 vbnc vbnc dnode vss sg13_lv_nmos w=4u l=0.13u  $ booster common-gate density
-XNC3 vdd vcmi dnode vss sg13_lv_nmos w=5.9u l=0.5u  $ sets the input-pair Vds, sized for dnode at tt as before
-XNC4 dnode vcmi dnode_mid vss sg13_lv_nmos w=8u l=0.13u ng=4
-XNC5 dnode_mid vbn vss vss sg13_lv_nmos w=12.5u l=0.2u ng=4
+XNC3 vdd vcmi dnode vss sg13_lv_nmos w=2.6u l=0.5u  $ sets the input-pair Vds
+XNC4 dnode vcmi dnode_mid vss sg13_lv_nmos w=4u l=0.13u ng=2
+XNC5 dnode_mid vbn vss vss sg13_lv_nmos w=6.25u l=0.2u ng=2
 XNCD vbnc en_b vss vss sg13_lv_nmos w=1u l=0.13u
 
 * PMOS CASCODE BIAS

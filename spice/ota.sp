@@ -25,10 +25,6 @@ XBC1 gate_n vbnc sink_n vss sg13_lv_nmos w=12.5u l=0.2u ng=4
 XBS1 sink_n vbn vss vss sg13_lv_nmos w=12.5u l=0.2u ng=4  $ slews the cascode gate, a sixteenth of the tail
 XBCC1 gate_n vss cap_cmim w=8.16u l=8.16u  $ 2 x 100 fF bring the crossing at code 15 down to about 200 MHz
 XBCD1 gate_n vss cap_cmim w=8.16u l=8.16u
-* A residue past full scale puts a cascode in triode and its booster drives the gate towards vdd. At a
-* sixteenth of the current the sink cannot bring it back within phi1, so each gate is held to about a
-* threshold above its own output. In the normal swing the clamp carries under 0.1 % of the sink.
-XBK1 gate_n gate_n outn vss sg13_lv_nmos w=1u l=0.13u  $ sinks the booster's whole pull-up in the monitor mode
 XBG2 sense_p vbnc drain_p vss sg13_lv_nmos w=4u l=0.13u
 XBD2 sense_p sense_p vdd vdd sg13_lv_pmos w=1u l=0.3u
 XBM2 gate_p sense_p vdd vdd sg13_lv_pmos w=4u l=0.3u ng=2
@@ -36,7 +32,6 @@ XBC2 gate_p vbnc sink_p vss sg13_lv_nmos w=12.5u l=0.2u ng=4
 XBS2 sink_p vbn vss vss sg13_lv_nmos w=12.5u l=0.2u ng=4
 XBCC2 gate_p vss cap_cmim w=8.16u l=8.16u
 XBCD2 gate_p vss cap_cmim w=8.16u l=8.16u
-XBK2 gate_p gate_p outp vss sg13_lv_nmos w=1u l=0.13u
 
 * PMOS CASCODE BOOSTERS
 * Mirror image of the NMOS boosters. Their pull-up comes from a diode fed by

@@ -39,36 +39,46 @@ vcmi is Vgs of an input-pair replica on top of tnode, and tnode is a diode less 
 XCM4's two units less XCM1's one. In sample 9 XCM1 gives 21 % more and XCM4 11 % less than nominal, so the
 follower carries 78 nA against 207 nA (short deck at wake, tt). The cascode reference dnode is built the same way.
 
-## Fix
+## Attempts
 
-- Clamp each NMOS cascode gate to about a threshold above its own output (XBK1, XBK2, 1 um / 0.13 um, in the
-  OTA). In the monitor mode the gate then stops near 0.84 V and is back within phi1. In normal conversions at
-  ff 1.32 V 0 C the clamp carries at most 3.5 nA against a 345 nA sink.
-- The followers of tnode and dnode take four units of current against one (XCM4 and XNC5 at four units, XNC4 at
-  twice its width). XCM3 and XNC3 are widened so that tnode and dnode stay within 0.6 mV of their old levels at
-  tt in the monitor mode. This adds 4/64 of the tail to the bias.
-
-With the clamp alone, sample 9's residue after the over-range input was still 3.1 mV to 3.6 mV off, because the
-common mode was disturbed and the positive output sat only 15 mV above its input drain. With the bias change
-alone, it was 12 mV off: the cascode still went into triode. With both it is within 0.2 mV.
-
-## Runs
-
-All from the schematic. Short deck: `python3 -m measure.cycle --mode 8b --codes 9 --inputs 0,-0.396,0.5,-0.396,-0.396 --seed 9`
-at tt, with the OTA's inner nodes saved.
+Each was run in the short deck with the seed 9 header (`python3 -m measure.cycle --mode 8b --codes 9
+--inputs 0,-0.396,0.5,-0.396,-0.396 --seed 9`, tt, schematic, OTA inner nodes saved). The residue after the
+0.5 V input should equal the one before it.
 
 | Circuit | 0.5 V residue | -0.396 V residue, before | -0.396 V residue, after |
 |---|---|---|---|
-| Before | 0.5676 V | -0.3849 V | -0.3926 V |
-| Bias change only | 0.5847 V | -0.3854 V | -0.3978 V |
-| Clamp only | 0.5620 V | -0.3834 V | -0.3798 V |
-| Both | 0.5833 V | -0.3847 V | -0.3846 V |
+| As built | 0.5676 V | -0.3849 V | -0.3926 V |
+| 1. Bias followers at four units | 0.5847 V | -0.3854 V | -0.3978 V |
+| 2. Cascode-gate clamps to the outputs | 0.5620 V | -0.3834 V | -0.3798 V |
+| 1 and 2 | 0.5833 V | -0.3847 V | -0.3846 V |
 
-The residue of the sample after the 0.5 V input should equal the one before it. Nominal tt (no mismatch) gives
-0.6015 V for the 0.5 V input and the same residue after it.
+Nominal tt (no mismatch) gives 0.6015 V for the 0.5 V input and the same residue before and after it.
 
-Bias levels in the monitor mode at tt, wake at code 15, before and after the change: vcmi 0.5255 V and 0.5266 V,
-tnode 0.1631 V and 0.1634 V, dnode 0.3070 V and 0.3076 V. In sample 9 vcmi went from 0.5886 V to 0.5698 V.
+1. The followers of tnode and dnode took four units of current against one (XCM4 and XNC5 at four units, XNC4
+   at twice its width), with XCM3 at 2.35 um and XNC3 at 5.9 um so that tnode and dnode stayed within 0.6 mV
+   of their levels at tt in the monitor mode. In sample 9 vcmi came down from 0.5886 V to 0.5698 V (nominal
+   0.5266 V, at the wake). Alone it does not help: the cascode still goes into triode. It also moves the bias
+   across corners, because the follower's current is now a different share of the legs: tnode 8.7 mV lower at
+   ff 1.32 V 0 C and 7.2 mV higher at ss 1.08 V 85 C, vcmi 8.9 mV lower and 9.1 mV higher.
+2. A diode-connected NMOS (1 um / 0.13 um) from each cascode gate to its own output held the gate near 0.84 V
+   in the over-range period, and it was back within phi1. With attempt 1 as well, sample 9's residue after the
+   over-range input is within 0.2 mV, and the stage bench with the seed 9 header gave 0.112 % FS (code 9) against
+   0.554 % FS. The clamp costs gain, though. `make ota-gain` at ss 1.08 V 85 C gave A0 of 58.9 dB with the
+   clamp against 65.7 dB without it, because at the 0.40 V output the clamp conducts below threshold and loads
+   the booster's output. The same clamp to the cascode source (0.3 um / 0.13 um) gave 59.0 dB, and a longer one
+   to the output (0.5 um / 1 um) 48.1 dB.
 
-Core checks after `make layout` (`signoff run signoff/core.toml --only lvs,drc`): LVS and DRC pass with the two
-clamps, which the layout script places at the end of the OTA's NMOS row.
+Both changes were taken out again, since the clamp weakens the amplifier at ss 1.08 V 85 C and the bias change
+moves the slow corner's headroom, and neither was run at the other corners.
+
+With both changes the whole stage at tt without mismatch (`signoff sim signoff/lazmdac.toml stage --corner tt
+--samples 0`) gave residue errors of 0.162 % FS and 0.089 % FS, codes 10 and 9, 0.277 mW and 15.9 uW and tested
+common-mode errors of 17.1 mV and 22.4 mV, with every row of that run met.
+
+## What would mend it
+
+The differential part of the gate displacement is what lands on the summing nodes. A transmission gate between
+the two NMOS cascode gates in phi1 would cancel it wherever the outputs are shorted, and it is open in phi2, so
+it costs no gain. The OTA has no phase input yet, so this needs a port on the ota subcircuit and in every bench
+that instantiates it. The bias followers would still be worth steadying, with the legs scaled together so that
+the corners keep their levels.
