@@ -51,6 +51,7 @@ Each was run in the short deck with the seed 9 header (`python3 -m measure.cycle
 | 1. Bias followers at four units | 0.5847 V | -0.3854 V | -0.3978 V |
 | 2. Cascode-gate clamps to the outputs | 0.5620 V | -0.3834 V | -0.3798 V |
 | 1 and 2 | 0.5833 V | -0.3847 V | -0.3846 V |
+| 3. Cascode gates joined in phi1 | 0.5671 V | -0.3851 V | -0.3812 V |
 
 Nominal tt (no mismatch) gives 0.6015 V for the 0.5 V input and the same residue before and after it.
 
@@ -67,18 +68,22 @@ Nominal tt (no mismatch) gives 0.6015 V for the 0.5 V input and the same residue
    clamp against 65.7 dB without it, because at the 0.40 V output the clamp conducts below threshold and loads
    the booster's output. The same clamp to the cascode source (0.3 um / 0.13 um) gave 59.0 dB, and a longer one
    to the output (0.5 um / 1 um) 48.1 dB.
+3. A transmission gate (1 um NMOS, 2 um PMOS) joined the two NMOS cascode gates while s_short was high, in a
+   copy of the cells with an input for s_short on the OTA. It is open in phi2, and `make ota-gain`'s deck at
+   ss 1.08 V 85 C gave 65.7 dB with it, as without. Sample 9's residue after the over-range input was still
+   3.6 mV to 3.9 mV off, as with the clamp alone. With the clamp alone the inner nodes showed why: the common
+   mode is disturbed in that period and the positive output sits only about 15 mV above its input drain.
 
-Both changes were taken out again, since the clamp weakens the amplifier at ss 1.08 V 85 C and the bias change
-moves the slow corner's headroom, and neither was run at the other corners.
+Attempts 1 and 2 were taken out again, since the clamp weakens the amplifier at ss 1.08 V 85 C and the bias
+change moves the slow corner's headroom, and neither was run at the other corners. Attempt 3 stayed in the copy.
 
-With both changes the whole stage at tt without mismatch (`signoff sim signoff/lazmdac.toml stage --corner tt
+With attempts 1 and 2 in place the whole stage at tt without mismatch (`signoff sim signoff/lazmdac.toml stage --corner tt
 --samples 0`) gave residue errors of 0.162 % FS and 0.089 % FS, codes 10 and 9, 0.277 mW and 15.9 uW and tested
 common-mode errors of 17.1 mV and 22.4 mV, with every row of that run met.
 
 ## What would mend it
 
-The differential part of the gate displacement is what lands on the summing nodes. A transmission gate between
-the two NMOS cascode gates in phi1 would cancel it wherever the outputs are shorted, and it is open in phi2, so
-it costs no gain. The OTA has no phase input yet, so this needs a port on the ota subcircuit and in every bench
-that instantiates it. The bias followers would still be worth steadying, with the legs scaled together so that
-the corners keep their levels.
+Joining the cascode gates in phi1 (attempt 3) removes the booster's memory at no cost in gain, but sample 9
+also needs its NMOS headroom back. That takes a steadier vcmi, with the follower legs of attempt 1 scaled
+together with the diode legs so that every corner keeps its levels, and a run of the ten samples and the four
+corners afterwards.
