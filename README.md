@@ -44,8 +44,8 @@ stage_on_drawn_core). The model, the logic's own bench and its flow are not buil
 | power_40m at tt | 0.6 mW | 0.270 mW | tt | met |
 | power_2m5 at tt (stretch) | 60 µW | 15.5 µW | tt | met |
 | bias_open: rises of done with ibias open | 0 | 0 | every corner | met |
-| feedthrough_10b (and its -60 dBFS stretch row) | -48 dBFS | -135.4 dBFS; no figure at ss_hot ("timestep too small") | ss_cold | pending |
-| feedthrough_8b (and its -60 dBFS stretch row) | -48 dBFS | -122.0 dBFS; no figure at ss_cold ("timestep too small") | ss_hot | pending |
+| feedthrough_10b (and its -60 dBFS stretch row) | -48 dBFS | -133.6 dBFS (single runs at trtol 7, see below) | ss_hot | met |
+| feedthrough_8b (and its -60 dBFS stretch row) | -48 dBFS | -121.8 dBFS (single runs at trtol 7, see below) | ss_hot | met |
 | pm_diff | 60° | 79.2° | ss_cold | met |
 | pm_cm | 45° | 69.9° | ss_cold | met |
 | search: search result against the sweep | 1 code | 0 | every corner | met |
@@ -60,6 +60,13 @@ stage_on_drawn_core). The model, the logic's own bench and its flow are not buil
 | model_agreement, sndr_monitor, logic_bench | | not built | | pending |
 | flow_setup, flow_hold, flow_route, power goal | | not built | | pending |
 
+In that run two feedthrough runs stopped with "timestep too small" (feedthrough_10b at ss_hot and
+feedthrough_8b at ss_cold). The transient's truncation tolerance has since gone back from 20 to 7 (design
+note "Feedthrough benches: the transient stopped at the ss corners"), and single runs of both benches at all
+four corners (`signoff sim signoff/lazmdac.toml feedthrough_10b --corner C --samples 0`, schematic) give the
+figures in the table. The stage, search and bias_open benches hold the logic in d_cosim, for which ngspice
+had cut the truncation tolerance to 1 whatever the option said, so they did not change.
+
 The pm_diff_core figure is from `signoff run signoff/core.toml` on this session's main branch (commit
 c7c87d2), which holds the same core as 64a9ecd. The planted faults cmfb_sense_cap_decade (pm_cm falls to
 34.4° at ss_hot) and spine_via_layer (LVS fails) were caught in the same CI run.
@@ -69,7 +76,7 @@ c7c87d2), which holds the same core as 64a9ecd. The planted faults cmfb_sense_ca
 | Calibrated code, 10-bit / monitor | 10 / 9 | 11 / 9 | 11 / 9 | 9 / 8 |
 | Residue error, 40 MS/s / 2.5 MS/s | 0.176 / 0.090 % FS | 0.273 / 0.204 % FS | 0.244 / 0.272 % FS | 0.087 / 0.305 % FS |
 | Tested phi2 common-mode error, 10-bit / monitor | 16.9 / 22.6 mV | 22.1 / 21.0 mV | 16.7 / 23.5 mV | 20.4 / 29.1 mV |
-| Feedthrough, 10-bit / monitor | -137.2 / -124.2 dBFS | no figure / -122.0 dBFS | -135.4 dBFS / no figure | -138.2 / -125.0 dBFS |
+| Feedthrough, 10-bit / monitor, single runs at trtol 7 | -136.5 / -124.2 dBFS | -133.6 / -121.8 dBFS | -135.0 / -123.2 dBFS | -137.2 / -124.6 dBFS |
 
 ## Run times
 

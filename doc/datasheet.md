@@ -79,17 +79,22 @@ limits. The figures below are from the run of .ci/run on a clean clone of commit
 | Worst residue error, 2.5 MS/s | 0.090 % FS | 0.204 % FS | 0.272 % FS | 0.305 % FS | 0.4 % FS |
 | Worst phi2 common-mode error of the tested periods, 10-bit mode | 16.9 mV | 22.1 mV | 16.7 mV | 20.4 mV | 25 mV (project) |
 | Worst phi2 common-mode error of the tested periods, monitor mode | 22.6 mV | 21.0 mV | 23.5 mV | 29.1 mV | 25 mV (project) |
-| Feedthrough, 10-bit mode | -137.2 dBFS | no figure | -135.4 dBFS | -138.2 dBFS | -48 dBFS |
-| Feedthrough, monitor mode | -124.2 dBFS | -122.0 dBFS | no figure | -125.0 dBFS | -48 dBFS |
+| Feedthrough, 10-bit mode | -136.5 dBFS | -133.6 dBFS | -135.0 dBFS | -137.2 dBFS | -48 dBFS |
+| Feedthrough, monitor mode | -124.2 dBFS | -121.8 dBFS | -123.2 dBFS | -124.6 dBFS | -48 dBFS |
 
 Supply power after calibration at tt is 0.270 mW at 40 MS/s and 15.5 uW at 2.5 MS/s, without the logic's
 power, with ibias sourced by the bench. Over the 10 mismatch samples at tt the residue error is at most
 0.237 % FS at 40 MS/s, and at 2.5 MS/s 0.087 % FS to 0.272 % FS in nine samples and 0.554 % FS in sample 9,
 which misses the specification's 0.4 % FS and stays open.
 
-The two feedthrough runs marked "no figure" stopped with "timestep too small" (at 127 ns on copy A's vcm
-node, and at 0.83 ns on its vrefp node), so those corners have no figure and the rows stay open. The phi2
-common mode of the monitor mode misses the project's 25 mV at ff 1.32 V 0 C.
+The feedthrough figures come from single runs of each bench at each corner after the truncation tolerance
+went back to 7 (`signoff sim signoff/lazmdac.toml feedthrough_10b --corner C --samples 0`, schematic), since
+in the CI run feedthrough_10b at ss 1.08 V 85 C and feedthrough_8b at ss 1.08 V 0 C stopped with "timestep
+too small" (design note "Feedthrough benches: the transient stopped at the ss corners"). The phi2 common
+mode of the monitor mode misses the project's 25 mV at ff 1.32 V 0 C, because the next stage's opening kick
+reaches the CMFB before its sense switches open (design note "CMFB: the next stage's opening kick sets the
+monitor-mode common mode"). Mismatch sample 9 misses at 2.5 MS/s on the residue after the over-range input
+(design note "Stage: monitor-mode residue after an input past full scale").
 
 The feedthrough benches drive the analog stage from bench sources at the logic's timing, with no calibration
 cycles, first at the top tail code and then at code 0, and each copy has its own reference network. Both
