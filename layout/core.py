@@ -156,16 +156,17 @@ def tap(layout, net, kind, height=1.0):
 
 
 def mim(layout, device):
-    """A cap_cmim with both plates brought up to Metal2 at its top edge. Its Metal5 margin starts at the item's edge."""
+    """A cap_cmim, w across and l up, with both plates brought up to Metal2 at its top edge. Its Metal5 margin
+    starts at the item's edge."""
     params = device["params"]
-    size = microns(params["w"])
+    width = microns(params["w"])
     plus, minus = device["nets"]
-    edge = size + 0.6
+    right, edge = width + 0.6, microns(params["l"]) + 0.6
     name = "cmim_%s_%s" % (params["w"], params["l"])
     cell = layout.cell(name)
     if cell is not None:
-        return Item(cell, size + 1.2, edge + 3.6, [(2.2, edge + 3.6, plus), (edge + 0.35, edge + 3.6, minus)],
-                    implant=False, m4=[(2.0, 2.4), (edge + 0.15, edge + 0.55)])
+        return Item(cell, width + 1.2, edge + 3.6, [(2.2, edge + 3.6, plus), (right + 0.35, edge + 3.6, minus)],
+                    implant=False, m4=[(2.0, 2.4), (right + 0.15, right + 0.55)])
     pcell = layout.create_cell("cmim", "SG13_dev", {"model": "cap_cmim", "w": params["w"], "l": params["l"]})
     cell = layout.create_cell(name)
     cell.insert(db.DCellInstArray(pcell.cell_index(), db.DTrans(db.DVector(0.6, 0.6))))
@@ -179,8 +180,8 @@ def mim(layout, device):
     pen.box("m2", 2.1, edge + 1.3, 2.3, edge + 3.6)
 
     # BOTTOM PLATE FROM ITS METAL5 MARGIN
-    pen.via(2, 5, edge + 0.35, edge + 0.35)
-    pen.box("m2", edge + 0.25, edge + 0.2, edge + 0.45, edge + 3.6)
+    pen.via(2, 5, right + 0.35, edge + 0.35)
+    pen.box("m2", right + 0.25, edge + 0.2, right + 0.45, edge + 3.6)
     return mim(layout, device)
 
 
@@ -355,7 +356,8 @@ def block_item(block):
 # BOOTSTRAP
 def bootstrap(layout, circuits):
     devices = circuits["bootstrap"]["devices"]
-    block = Block(layout, "bootstrap", circuits["bootstrap"]["ports"])
+    # The gate node keeps an empty track on each side, since its wiring shares the boost capacitor's charge.
+    block = Block(layout, "bootstrap", circuits["bootstrap"]["ports"], quiet={"gate": 1})
     logic = ["XMd1n", "XMd2n", "XMh2n", "XMh1n", "XMp1n"]
     switch = ["XMp2n", "XMpasshold", "XMrelease", "XMin", "XMbottom"]
     pmos = ["XMd1p", "XMd2p", "XMh1p", "XMh2p", "XMp1p", "XMp2p"]

@@ -104,16 +104,128 @@ Cf sampling, top-plate and sub-DAC switches as well as the flip and short. The s
 | After the fix, without the CMFB's wiring | 189 mV | 0.207 V to 0.399 V | 306 mV | 0.191 V to 0.329 V | +0.368 V, -0.275 V |
 | After the fix, without the wiring on all twelve boosted gates | 18.5 mV | 0.403 V | 66.7 mV | 0.391 V to 0.392 V | +0.393 V, -0.393 V |
 
+## Second fix: the bootstrap sized for its drawn gate
+
+We sized the bootstrap again for the gate it really drives, and kept it in its row. Placing each bootstrap
+beside its switch would not shorten the flip, short and sub-DAC zero gates, since each of them drives one
+switch on either side of the core's axis.
+
+- The boost capacitor grows from 10 um x 10 um (152 fF) to 10 um x 26 um (390 fF). It is drawn upright, so
+  the bootstrap stays 11.2 um wide and the core keeps its width of 148.3 um.
+- The pass device grows from 1.5 um to 3 um, the bottom-plate switch from 3 um to 6 um (two fingers) and the
+  release device from 1 um to 2 um, so the larger capacitor and the heavier gate switch as fast as before.
+- Inside the bootstrap the gate node keeps an empty track on each side. Its wiring in the cell falls from
+  18.0 fF to 11.6 fF, most of the change being its coupling to the bottom plate and to in. That wiring was
+  part of the 24 fF to 33 fF counted on the gates above.
+
+The extracted gates now carry 16.3 fF to 29.2 fF (flip 28.8 fF, short 29.2 fF). The core grows from
+155.7 um to 175.0 um in height. The input lines and samp_p and samp_n each carry about 10 fF more, and vcm
+41 fF more, from the taller bootstraps' in terminals.
+
+We chose the size with a scratch deck of one bootstrap driving two 4 um switches and a wiring capacitor to
+ground, in at 0.6 V. The boost is the gate's level above in. The turn-on time is from the middle of the en
+edge until the gate reaches in + 0.6 V. The turn-off time runs until the gate is back at in.
+
+| Corner | Bootstrap | Boost, 3 fF | Boost, 29 fF | Boost, 35 fF | Turn-on, 29 fF | Turn-off, 29 fF |
+|---|---|---|---|---|---|---|
+| tt | Previous | 0.997 V | 0.816 V | 0.783 V | 0.50 ns | 0.35 ns |
+| tt | Resized | 1.101 V | 1.005 V | 0.985 V | 0.27 ns | 0.34 ns |
+| ss 1.08 V 0 C | Previous | 0.914 V | 0.748 V | 0.717 V | 1.05 ns | 0.56 ns |
+| ss 1.08 V 0 C | Resized | 1.001 V | 0.916 V | 0.898 V | 0.48 ns | 0.54 ns |
+| ff 1.32 V 0 C | Previous | 1.074 V | 0.875 V | 0.839 V | 0.29 ns | 0.24 ns |
+| ff 1.32 V 0 C | Resized | 1.198 V | 1.088 V | 1.065 V | 0.17 ns | 0.23 ns |
+
+A drawn gate of 29 fF now gets the boost that the schematic's 3 fF gate had, at every corner.
+`signoff run signoff/core.toml` ends SIGNOFF PASS, with pm_diff_core 78.9° worst (ss_cold) and
+bootstrap_ron 343.5 ohm worst (ss_hot), against 76.3° and 575.6 ohm before.
+
+### Results in the short deck
+
+Each row is one run of the short deck below. The errors are the worst |phi2 common mode at mid-phi2 - 0.6 V|
+over the four tested periods of each code, and the holds are the magnitudes held by the next stage in those
+periods. "Extracted" means the core from `signoff extract signoff/core.toml core` of the named layout.
+
+| Core in the deck | Corner | Code 15 | Code 15 holds | Code 7 | Code 7 holds | Code 11 | Code 11 holds | ±0.396 V held |
+|---|---|---|---|---|---|---|---|---|
+| Schematic, previous bootstrap | tt | 10.6 mV | 0.402 V | 11.4 mV | 0.405 V to 0.406 V | 17.5 mV | 0.402 V | ±0.394 V |
+| Schematic, resized bootstrap | tt | 10.6 mV | 0.402 V | 9.6 mV | 0.405 V | 16.6 mV | 0.401 V | ±0.393 V |
+| Extracted, previous layout | tt | 28.0 mV | 0.402 V to 0.403 V | 52.0 mV | 0.403 V to 0.409 V | 35.8 mV | 0.400 V to 0.401 V | +0.393 V, -0.392 V |
+| Extracted, resized bootstrap | tt | 27.4 mV | 0.401 V to 0.402 V | 35.7 mV | 0.397 V to 0.404 V | 29.8 mV | 0.400 V to 0.401 V | +0.391 V, -0.392 V |
+| Schematic, resized bootstrap | ss_cold | 11.4 mV | 0.402 V | 9.4 mV | 0.403 V to 0.404 V | 12.6 mV | 0.401 V | ±0.393 V |
+| Extracted, previous layout | ss_cold | 180.5 mV | 0.228 V to 0.395 V | 321.8 mV | 0.221 V to 0.378 V | stopped | | |
+| Extracted, resized bootstrap | ss_cold | 21.9 mV | 0.403 V to 0.404 V | 79.4 mV | 0.392 V to 0.410 V | 20.0 mV | 0.400 V to 0.401 V | ±0.393 V |
+| Extracted, previous layout | ff_cold | 53.4 mV | 0.399 V to 0.400 V | 41.0 mV | 0.403 V to 0.406 V | 47.6 mV | 0.398 V | ±0.389 V |
+| Extracted, resized bootstrap | ff_cold | 53.2 mV | 0.397 V to 0.398 V | 38.1 mV | 0.400 V to 0.402 V | 45.8 mV | 0.396 V | ±0.388 V |
+
+The run of the previous layout at ss_cold stopped with "timestep too small" at 0.93 us, in period 36.
+
+The resized bootstrap mends the function at ss_cold. Every tested period at codes 15, 7 and 11 now holds
+0.39 V to 0.41 V, and the inputs are held as in the schematic. At tt it lowers the code 7 error from 52.0 mV
+to 35.7 mV. It does not bring the tested common mode within 25 mV on the extracted core, at tt at any of the
+three codes and at ss_cold at code 7. In the schematic it changes the tested common mode by at most 2 mV and
+the held input by 0.4 mV (0.3935 V to 0.3931 V at tt).
+
+### Gate voltage against the limit
+
+The same deck at ff_cold and ss_cold saved each boosted gate and the terminals of its switches. The table
+gives the largest gate voltage above the lower of its switches' terminals after the first 100 ns, the time spent above
+vdd + 50 mV after 100 ns, and the largest value in the first 100 ns, where the deck starts from all nodes at
+0 V with the supply already up.
+
+| Gate | ff_cold, previous layout | ff_cold, resized | ss_cold, resized | ss_cold, schematic resized | ss_cold, schematic previous |
+|---|---|---|---|---|---|
+| Flip | 1.063 V, 0 ns, 1.123 V | 1.288 V, 0 ns, 1.356 V | 1.181 V, 20.6 ns, 0.936 V | 1.364 V, 169 ns, 1.043 V | 1.273 V, 21.9 ns, 0.954 V |
+| Output short | 1.039 V, 0 ns, 0.999 V | 1.196 V, 0 ns, 1.165 V | 1.064 V, 0 ns, 0.946 V | 1.162 V, 0.7 ns, 1.052 V | 1.139 V, 0.1 ns, 0.995 V |
+| Top plate | 1.167 V, 0 ns, 1.184 V | 1.354 V, 0 ns, 1.437 V | 1.177 V, 1.0 ns, 1.315 V | 1.199 V, 17.5 ns, 1.369 V | 1.152 V, 0.8 ns, 1.329 V |
+| Others, worst | 1.099 V, 0 ns | 1.276 V, 0 ns | 1.072 V, 0 ns | 1.110 V, 0 ns | 1.034 V, 0 ns |
+
+The run of the previous schematic at ss_cold stopped with "timestep too small" at 0.43 us, in the wake, so
+its column covers 100 ns to 0.43 us. Over that span the resized schematic spends 42.6 ns above the limit on
+the flip gate and the resized extracted core 8.3 ns.
+
+The limit is 1.37 V at ff_cold and 1.13 V at ss_cold. At ff_cold every gate stays within it once the deck
+has started, the top-plate gate with 16 mV to spare. In the first 100 ns the top-plate gate reaches 1.437 V
+for 0.93 ns, while vcmi and the summing nodes are still charging from 0 V. At ss_cold the flip gate is above
+the limit whenever an output falls below about 0.36 V while the switch is on (0.312 V at 187.6 ns), as the
+note on the output common-mode kick found for the schematic. The schematic was above the limit there before,
+and the resized bootstrap, with none of the drawn gate wiring to load it, puts it further above.
+
+The bottom plate dips 68 mV below ground at turn-on in the scratch deck at tt with a 29 fF gate, against
+190 mV for the previous bootstrap on the same gate. Both are above the 50 mV that the bootstrap's own check
+found with its light load.
+
+## The CMFB's wiring sets the rest of the common-mode error
+
+With the resized bootstrap, we took wiring capacitors out of the extracted core at tt. Without the 85
+capacitors on vcmfb and the CMFB's bottom plates the errors are 5.5 mV, 9.9 mV and 16.5 mV at codes 15, 7 and
+11. Without only the 70 of them that go to nets other than vdd, vss, vbpl, the outputs and one another, they
+are 9.3 mV, 11.8 mV and 14.9 mV at tt and 11.2 mV, 45.4 mV and 10.0 mV at ss_cold. The largest of those 70
+couple vcmfb to the gain-boost outputs pgate_n and pgate_p (4.9 fF each), to the CMFB's phase inverters
+(3.5 fF each) and to the amplifier's load nodes (2.7 fF to 3.0 fF each). In the wake the output common mode
+at mid-phi2 sits at 0.627 V at tt against 0.610 V in the schematic, and at 0.641 V at ss_cold against 0.603 V.
+
+We tried keeping empty tracks beside vcmfb and the bottom plates in the core, as for the quiet nets. That cut
+their wiring to 51 fF, 8.9 fF and 11.8 fF and gave 13.4 mV, 21.0 mV and 22.9 mV at tt, but 37.7 mV, 116 mV
+and 42.4 mV at ss_cold, where the code 7 holds fell to 0.371 V. It also removed 19 fF between vcmfb and vbpl.
+Putting that capacitor back into the extracted netlist brought code 7 at ss_cold to 19.0 mV (holds 0.396 V to
+0.401 V) and left codes 15 and 11 at 33.8 mV and 33.2 mV. We did not keep the change.
+
 ## Still open
 
-- The boosted gates need more of their boost back, at ss 0 C all twelve of them. The bootstrap was sized
-  for 3 fF of gate wiring and now drives 24 fF to 33 fF. Either its boost capacitor grows for that load, or
-  each switch gets its bootstrap beside it so that the gate nets stay short. A larger capacitor must be
-  checked against the gate's limit of vdd + 50 mV above its terminal at ff 1.32 V.
-- At ss 0 C, even without any gate wiring, the tested common mode at code 7 is 67 mV off.
-- The CMFB's bottom plates carry 23 fF of wiring each, most of it to vbpl, and add about 10 mV to the tested
-  common-mode error.
-- The whole stage bench was not rerun on the fixed layout. The short deck ran at tt and ss 1.08 V 0 C only.
+- The tested common mode on the extracted core misses the 25 mV limit: at tt 27.4 mV, 35.7 mV and 29.8 mV at
+  codes 15, 7 and 11, and at ss_cold 79.4 mV at code 7. At tt the CMFB's wiring above accounts for it. At
+  ss_cold code 7 stays at 45.4 mV even without the CMFB's couplings to other nets.
+- At ss_cold the idle common mode of the extracted core sits 33 mV to 61 mV above vcm in every variant we
+  ran, against 3 mV in the schematic. We have not found why.
+- The flip gate exceeds vdd + 50 mV at ss_cold when an output falls below about 0.36 V, on the extracted
+  core for 20.6 ns of the 1.11 us run. The schematic, with the resized bootstrap and no gate wiring, exceeds
+  it for 169 ns. The stage rows still run on the schematic, which now boosts its gates harder than the drawn
+  core does.
+- The top-plate gate reaches 1.437 V for 0.93 ns at ff_cold while the deck starts from 0 V.
+- The bootstrap's bottom plate dips 68 mV below ground at turn-on under a drawn gate at tt, so the devices on
+  it see up to vdd + 68 mV for a moment.
+- The whole stage bench was not run on the extracted core, and signoff/lazmdac.toml still runs the stage rows
+  on the schematic.
 
 ## Commands
 
@@ -131,3 +243,11 @@ signoff/core.toml core`, with the named wiring capacitors taken out, and bootstr
 replaced by the netlist from `signoff extract signoff/core.toml bootstrap`. The other cells are schematics.
 For the rows with larger boost capacitors, the cap_cmim lines of the flip and short bootstraps in the
 extracted core were changed from 10 um x 10 um to 14 um x 14 um.
+
+The runs of the second fix use the same deck with the previous or the resized spice/, each core extracted
+from its own layout, at tt, ss_cold or ff_cold. The errors and holds come from the table of
+measure.cycle_post. For the gate voltages the deck also saved the twelve gate nodes and the terminals of
+their switches. The runs without CMFB wiring take out the named coupling capacitors of the extracted core, and
+the run with 19 fF between vcmfb and vbpl adds one capacitor to it. The scratch deck of the sizing table holds
+a copy of each bootstrap with two 4 um switches, 100 fF on each switch output and 3 fF, 29 fF or 35 fF on the
+gate, with en high for 20 ns, at tt, ss 1.08 V 0 C and ff 1.32 V 0 C.
