@@ -134,7 +134,7 @@ over 5 seeds (bench/comparator_decision.sp). The sense offset is 1.51 mV sigma, 
 |---|---|---|
 | OTA offset at ss 1.08 V 85 C: code 14 with 9 mV (3 sigma) forced in series with one input device, each polarity | all 8 tested periods pass, and those of code 15 too | `signoff sim signoff/lazmdac.toml offset --corner ss_hot --samples 0` (project row ota_offset_ss_hot) |
 | Feedthrough of the 10-bit mode at tt with and without the cross dummies | -137.1 dBFS with, -136.9 dBFS without | `make feedthrough-dummies`, with the 12-period wake and 12 samples used before the record was shortened |
-| On-resistance of a bootstrapped 4 um switch on the extracted bootstrap, 0.35 V to 0.85 V | 576 ohm worst, at ss 1.08 V 0 C | `signoff run signoff/core.toml` (project row bootstrap_ron, at most 1 kohm) |
+| On-resistance of a bootstrapped 4 um switch on the extracted bootstrap, 0.35 V to 0.85 V | 343 ohm worst, at ss 1.08 V 85 C (576 ohm at ss 1.08 V 0 C before the bootstrap was sized for its drawn gate) | `signoff run signoff/core.toml` (project row bootstrap_ron, at most 1 kohm) |
 
 All three are from the schematic except the last, which is from the extracted bootstrap. The 9 mV covers
 the input pair's mismatch (1.9 mV sigma from the kit's 3.9 mV um per device on 64 um by 0.13 um) and the
@@ -230,20 +230,20 @@ a change of the OTA's sizes or an added capacitor needs no edit of the script.
 
 | Figure | Value |
 |---|---|
-| Core, bounding box | 148.3 um x 155.7 um, 23 089 um² |
-| Bootstrap cell, bounding box | 11.2 um x 46.4 um, 519 um² |
+| Core, bounding box | 148.3 um x 175.0 um, 25 951 um² |
+| Bootstrap cell, bounding box | 11.2 um x 66.9 um, 749 um² |
 | DRC errors, kit's KLayout deck | 0 (core and bootstrap) |
 | LVS, Magic extraction and netgen | match (core and bootstrap) |
-| Extracted wiring capacitance of the core | 2.10 pF |
-| sum_p / sum_n wiring capacitance | 25.6 / 26.3 fF, none of it to an input line or an output |
-| Summing node to samp and to the Cf plate, P side / N side | 3.07 and 2.29 fF / 2.75 and 2.36 fF |
-| Input line to samp_p and samp_n, residue pair | inp_res 1.62 and 1.41 fF, inn_res 0.95 and 1.15 fF |
-| Input line to samp_p and samp_n, sensor pair | inp_sen 1.40 and 0.91 fF, inn_sen 0.66 and 1.17 fF |
-| Flip / output short gate wiring capacitance | 31.6 / 32.6 fF, 3.6 fF of it between the two |
-| Bootstrap's top / gate / bottom wiring capacitance | 9.5 / 18.0 / 27.5 fF (8.0 fF of it between gate and bottom) |
+| Extracted wiring capacitance of the core | 2.52 pF |
+| sum_p / sum_n wiring capacitance | 25.8 / 26.1 fF, none of it to an input line and at most 0.02 fF to an output |
+| Summing node to samp and to the Cf plate, P side / N side | 3.05 and 2.37 fF / 2.63 and 2.21 fF |
+| Input line to samp_p and samp_n, residue pair | inp_res 1.59 and 1.44 fF, inn_res 0.95 and 0.84 fF |
+| Input line to samp_p and samp_n, sensor pair | inp_sen 1.94 and 0.95 fF, inn_sen 0.66 and 1.03 fF |
+| Flip / output short gate wiring capacitance | 28.8 / 29.2 fF, 7.0 fF of it between the two |
+| Bootstrap's top / gate / bottom wiring capacitance | 15.7 / 11.6 / 43.0 fF (2.9 fF of it between gate and bottom) |
 
 The summing node's coupling to samp adds to Cs and that to the Cf plate adds to Cf, so the wiring makes Cs/Cf
-0.39 % larger than drawn on the P side and 0.19 % on the N side, about 0.19 % and 0.10 % of stage gain.
+0.34 % larger than drawn on the P side and 0.21 % on the N side, about 0.17 % and 0.10 % of stage gain.
 
 Every figure in the table is from the extracted layout. The core's come from `signoff run signoff/core.toml`
 and `signoff extract signoff/core.toml core`, the bootstrap's from the same commands on a configuration that
@@ -251,17 +251,17 @@ lists the bootstrap alone. A net's figure adds the capacitors of the extracted n
 coupling holds wiring only, since the switches' own capacitances are in their models.
 
 The differential phase margin of the extracted core in phi2 (core_stability, worst of tail codes 0 and 15
-in both modes) is about 3° below that of the schematic with its estimated wire loads. The worst case is code
-15 in the 10-bit mode at every corner.
+in both modes) is at least 78.9°. The core's schematic, which has had no estimated wire loads since the core
+was drawn, is not run by this bench.
 
 | pm_diff_core | tt | ss 1.08 V 85 C | ss 1.08 V 0 C | ff 1.32 V 0 C |
 |---|---|---|---|---|
-| Extracted core | 77.6° | 77.8° | 76.9° | 76.3° |
-| Schematic with estimated wire loads | 80.3° | 80.9° | 79.5° | 78.7° |
+| Extracted core | 80.4° | 80.5° | 78.9° | 79.5° |
 
-The schematic row was run by `signoff run signoff/core.toml --only spec` on the commit before the drawing,
-whose core still held its estimated wire loads. The plot in doc/core_layout.png is made from the GDS by
-`make layout-png`.
+These figures are from `signoff run signoff/core.toml` on 22 December 2026, after the bootstrap was sized for
+its drawn gate (design note "Layout: the drawn core's wiring took the boost from the flip and short gates"),
+which also gave bootstrap_ron 343 ohm worst at ss 1.08 V 85 C. The plot in doc/core_layout.png is made from
+the GDS by `make layout-png`.
 
 ## Circuit
 
