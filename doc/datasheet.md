@@ -113,7 +113,7 @@ loads, no mismatch unless stated), run by the bench named beside it.
 | CMFB | common-mode phase margin, same cases and runs | 80.9° | 70.2° | 73.6° | 82.8° | bench/stability.sp |
 | Bias | tail at codes 0, 7 and 15 (10-bit mode) | 16.1, 60.2, 258 µA | 15.5, 57.4, 248 µA | 15.9, 58.5, 249 µA | 16.6, 63.2, 270 µA | `make bias-code`, bench/bias_code.sp |
 | Bias | monitor-mode division of the tail | 15.5 | 15.7 | 14.9 | 15.5 | bench/bias_code.sp |
-| Bootstrap | on-resistance of a 4 µm switch at 0.35 V, 0.6 V and 0.85 V | 213 to 259 Ω | 288, 332, 384 Ω | | | `make switch-ron`, bench/switch_ron.sp |
+| Bootstrap | on-resistance of a 4 µm switch at 0.35 V, 0.6 V and 0.85 V, bootstrap with the 390 fF boost capacitor | 185, 197, 209 Ω | 236, 258, 282 Ω | | | `make switch-ron`, bench/switch_ron.sp |
 | Comparator | threshold (ideal 100 mV) | 95.5 mV | 105.5 mV | 94.2 mV | 94.1 mV | `make comparator-decision`, bench/comparator_decision.sp |
 | OTA | A0 at outputs of 0.40 V and 0.80 V, codes 0 / 15, output common mode 0.575 V (0.625 V) | 71.9 / 67.5 dB (75.2 / 70.7 dB) | 75.9 / 68.9 dB (77.0 / 70.0 dB) | 68.2 / 64.6 dB (72.4 / 66.2 dB) | 72.4 / 65.4 dB (76.8 / 72.7 dB) | `make ota-gain-cm`, bench/ota_gain.sp |
 | OTA | gain-boost loop phase margin, worst of the four loops, codes 0 and 15, both modes | 62.8° | 63.2° | 63.2° | 61.1° | `make booster-pm`, measure/booster_bench.py |
