@@ -159,7 +159,8 @@ The block benches, the booster bench and the short stage deck were run once at f
 locked corners: ss devices at 1.08 V and 0 C with typical capacitors, ff devices at 1.08 V and 85 C with
 best-case capacitors, and at 1.2 V and 27 C ss devices with best-case capacitors and ff devices with
 worst-case capacitors. Every figure is from the schematic, run by `python3 -m measure.crossings --jobs 2` on
-22 December 2026 (commit c7c87d2 with the table's figure names of this commit), in 17 min 43 s.
+22 December 2026 on commit c7c87d2, in 17 min 43 s, before the bootstrap was sized for its drawn gate, so
+the figures that depend on the bootstrap (its on-resistance first) are those of the smaller bootstrap.
 
 | Figure | ss 1.08 V 0 C, cap typ | ff 1.08 V 85 C, cap bcs | ss 1.2 V 27 C, cap bcs | ff 1.2 V 27 C, cap wcs |
 |---|---|---|---|---|
