@@ -24,15 +24,15 @@ XMp2n pass late bottom vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMpasshold pass gate bottom vss sg13_lv_nmos w=0.15u l=0.3u ng=1 $ keeps pass on the bottom plate when en is weak at 1.08 V
 
 * BOOST CAPACITOR AND PRECHARGE
-XCboost top bottom cap_cmim w=10u l=26u $ 390 fF, boost 0.83 vdd into two 4 um switches and the drawn gate's 29 fF
+XCboost top bottom cap_cmim w=10u l=10u $ 152 fF, boost 0.83 vdd into the gate node
 XMtop vdd gate top top sg13_lv_pmos w=1u l=0.13u ng=1
-XMbottom bottom hold vss vss sg13_lv_nmos w=6u l=0.13u ng=2 $ bottom plate dip 70 mV under a drawn gate, 190 mV at 3 um
+XMbottom bottom hold vss vss sg13_lv_nmos w=3u l=0.13u ng=1 $ bottom plate dip under 50 mV during charge sharing
 
 * TRACKING PATH
-XMpass gate pass top top sg13_lv_pmos w=3u l=0.13u ng=1 $ a drawn gate halfway up within 0.3 ns at tt
+XMpass gate pass top top sg13_lv_pmos w=1.5u l=0.13u ng=1 $ gate node to 90 % within 0.3 ns at tt
 XMin in gate bottom vss sg13_lv_nmos w=2u l=0.13u ng=1
 
 * GATE RELEASE
-XMrelease gate pass bottom vss sg13_lv_nmos w=2u l=0.13u ng=1 $ a drawn gate back to in within 0.35 ns at tt
+XMrelease gate pass bottom vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 .ends bootstrap

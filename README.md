@@ -50,8 +50,8 @@ stage_on_drawn_core). The model, the logic's own bench and its flow are not buil
 | pm_cm | 45° | 69.9° | ss_cold | met |
 | search: search result against the sweep | 1 code | 0 | every corner | met |
 | logic_reset: unknown outputs after reset | 0 | 0 | no corner | met |
-| pm_diff_core (core configuration, extracted core) | 60° | 78.9° | ss_cold | met |
-| bootstrap_ron (project, core configuration, extracted bootstrap) | 1 kΩ | 343 Ω (576 Ω at ss_cold in the CI run, before the bootstrap grew) | ss_hot | met |
+| pm_diff_core (core configuration, extracted core) | 60° | 79.1° | ss_cold | met |
+| bootstrap_ron (project, core configuration, extracted bootstrap) | 1 kΩ | 450 Ω (576 Ω at ss_cold in the CI run, before the bootstrap cell kept its gate node clear) | ss_hot | met |
 | booster_pm (project): gain-boost loop margin | 60° | 61.1° | ff_cold | met |
 | ota_offset_ss_hot (project): tested periods failing with 9 mV at the OTA input | 0 | 0 | ss_hot | met |
 | phi2_cm_40m (project): tested common-mode error, 10-bit mode | 25 mV | 22.1 mV | ss_hot | met |
@@ -67,9 +67,9 @@ four corners (`signoff sim signoff/lazmdac.toml feedthrough_10b --corner C --sam
 figures in the table. The stage, search and bias_open benches hold the logic in d_cosim, for which ngspice
 had cut the truncation tolerance to 1 whatever the option said, so they did not change.
 
-The pm_diff_core and bootstrap_ron figures are from `signoff run signoff/core.toml` after the bootstrap was
-sized for its drawn gate (design note "Layout: the drawn core's wiring took the boost from the flip and short
-gates"). The planted faults cmfb_sense_cap_decade (pm_cm falls to
+The pm_diff_core and bootstrap_ron figures are from `signoff run signoff/core.toml` on the layout of this
+commit, whose bootstrap cell keeps its gate node clear (design note "Layout: the drawn core's wiring took the
+boost from the flip and short gates"). The planted faults cmfb_sense_cap_decade (pm_cm falls to
 34.4° at ss_hot) and spine_via_layer (LVS fails) were caught in the same CI run.
 
 | Stage figure | tt | ss 1.08 V 85 C | ss 1.08 V 0 C | ff 1.32 V 0 C |

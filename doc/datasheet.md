@@ -113,7 +113,7 @@ loads, no mismatch unless stated), run by the bench named beside it.
 | CMFB | common-mode phase margin, same cases and runs | 80.9° | 70.2° | 73.6° | 82.8° | bench/stability.sp |
 | Bias | tail at codes 0, 7 and 15 (10-bit mode) | 16.1, 60.2, 258 µA | 15.5, 57.4, 248 µA | 15.9, 58.5, 249 µA | 16.6, 63.2, 270 µA | `make bias-code`, bench/bias_code.sp |
 | Bias | monitor-mode division of the tail | 15.5 | 15.7 | 14.9 | 15.5 | bench/bias_code.sp |
-| Bootstrap | on-resistance of a 4 µm switch at 0.35 V, 0.6 V and 0.85 V, bootstrap with the 390 fF boost capacitor | 185, 197, 209 Ω | 236, 258, 282 Ω | | | `make switch-ron`, bench/switch_ron.sp |
+| Bootstrap | on-resistance of a 4 µm switch at 0.35 V, 0.6 V and 0.85 V | 213 to 259 Ω | 288, 332, 384 Ω | | | `make switch-ron`, bench/switch_ron.sp |
 | Comparator | threshold (ideal 100 mV) | 95.5 mV | 105.5 mV | 94.2 mV | 94.1 mV | `make comparator-decision`, bench/comparator_decision.sp |
 | OTA | A0 at outputs of 0.40 V and 0.80 V, codes 0 / 15, output common mode 0.575 V (0.625 V) | 71.9 / 67.5 dB (75.2 / 70.7 dB) | 75.9 / 68.9 dB (77.0 / 70.0 dB) | 68.2 / 64.6 dB (72.4 / 66.2 dB) | 72.4 / 65.4 dB (76.8 / 72.7 dB) | `make ota-gain-cm`, bench/ota_gain.sp |
 | OTA | gain-boost loop phase margin, worst of the four loops, codes 0 and 15, both modes | 62.8° | 63.2° | 63.2° | 61.1° | `make booster-pm`, measure/booster_bench.py |
@@ -134,7 +134,7 @@ over 5 seeds (bench/comparator_decision.sp). The sense offset is 1.51 mV sigma, 
 |---|---|---|
 | OTA offset at ss 1.08 V 85 C: code 14 with 9 mV (3 sigma) forced in series with one input device, each polarity | all 8 tested periods pass, and those of code 15 too | `signoff sim signoff/lazmdac.toml offset --corner ss_hot --samples 0` (project row ota_offset_ss_hot) |
 | Feedthrough of the 10-bit mode at tt with and without the cross dummies | -137.1 dBFS with, -136.9 dBFS without | `make feedthrough-dummies`, with the 12-period wake and 12 samples used before the record was shortened |
-| On-resistance of a bootstrapped 4 um switch on the extracted bootstrap, 0.35 V to 0.85 V | 343 ohm worst, at ss 1.08 V 85 C (576 ohm at ss 1.08 V 0 C before the bootstrap was sized for its drawn gate) | `signoff run signoff/core.toml` (project row bootstrap_ron, at most 1 kohm) |
+| On-resistance of a bootstrapped 4 um switch on the extracted bootstrap, 0.35 V to 0.85 V | 450 ohm worst, at ss 1.08 V 85 C | `signoff run signoff/core.toml` (project row bootstrap_ron, at most 1 kohm) |
 
 All three are from the schematic except the last, which is from the extracted bootstrap. The 9 mV covers
 the input pair's mismatch (1.9 mV sigma from the kit's 3.9 mV um per device on 64 um by 0.13 um) and the
@@ -159,8 +159,7 @@ The block benches, the booster bench and the short stage deck were run once at f
 locked corners: ss devices at 1.08 V and 0 C with typical capacitors, ff devices at 1.08 V and 85 C with
 best-case capacitors, and at 1.2 V and 27 C ss devices with best-case capacitors and ff devices with
 worst-case capacitors. Every figure is from the schematic, run by `python3 -m measure.crossings --jobs 2` on
-22 December 2026 on commit c7c87d2, in 17 min 43 s, before the bootstrap was sized for its drawn gate, so
-the figures that depend on the bootstrap (its on-resistance first) are those of the smaller bootstrap.
+22 December 2026 on commit c7c87d2, in 17 min 43 s.
 
 | Figure | ss 1.08 V 0 C, cap typ | ff 1.08 V 85 C, cap bcs | ss 1.2 V 27 C, cap bcs | ff 1.2 V 27 C, cap wcs |
 |---|---|---|---|---|
@@ -231,20 +230,20 @@ a change of the OTA's sizes or an added capacitor needs no edit of the script.
 
 | Figure | Value |
 |---|---|
-| Core, bounding box | 148.3 um x 175.0 um, 25 951 um² |
-| Bootstrap cell, bounding box | 11.2 um x 66.9 um, 749 um² |
+| Core, bounding box | 153.6 um x 157.5 um, 24 192 um² |
+| Bootstrap cell, bounding box | 11.8 um x 48.8 um, 576 um² |
 | DRC errors, kit's KLayout deck | 0 (core and bootstrap) |
 | LVS, Magic extraction and netgen | match (core and bootstrap) |
-| Extracted wiring capacitance of the core | 2.52 pF |
-| sum_p / sum_n wiring capacitance | 25.8 / 26.1 fF, none of it to an input line and at most 0.02 fF to an output |
-| Summing node to samp and to the Cf plate, P side / N side | 3.05 and 2.37 fF / 2.63 and 2.21 fF |
-| Input line to samp_p and samp_n, residue pair | inp_res 1.59 and 1.44 fF, inn_res 0.95 and 0.84 fF |
-| Input line to samp_p and samp_n, sensor pair | inp_sen 1.94 and 0.95 fF, inn_sen 0.66 and 1.03 fF |
-| Flip / output short gate wiring capacitance | 28.8 / 29.2 fF, 7.0 fF of it between the two |
-| Bootstrap's top / gate / bottom wiring capacitance | 15.7 / 11.6 / 43.0 fF (2.9 fF of it between gate and bottom) |
+| Extracted wiring capacitance of the core | 2.16 pF |
+| sum_p / sum_n wiring capacitance | 25.8 / 26.2 fF, none of it to an input line and at most 0.01 fF to an output |
+| Summing node to samp and to the Cf plate, P side / N side | 3.11 and 2.37 fF / 2.61 and 2.31 fF |
+| Input line to samp_p and samp_n, residue pair | inp_res 1.58 and 1.33 fF, inn_res 0.95 and 1.52 fF |
+| Input line to samp_p and samp_n, sensor pair | inp_sen 1.36 and 1.55 fF, inn_sen 0.66 and 3.10 fF |
+| Flip / output short gate wiring capacitance | 24.4 / 23.8 fF, 4.2 fF of it between the two |
+| Bootstrap's top / gate / bottom wiring capacitance | 9.6 / 8.1 / 22.9 fF (1.9 fF of it between gate and bottom) |
 
 The summing node's coupling to samp adds to Cs and that to the Cf plate adds to Cf, so the wiring makes Cs/Cf
-0.34 % larger than drawn on the P side and 0.21 % on the N side, about 0.17 % and 0.10 % of stage gain.
+0.37 % larger than drawn on the P side and 0.15 % on the N side, about 0.18 % and 0.07 % of stage gain.
 
 Every figure in the table is from the extracted layout. The core's come from `signoff run signoff/core.toml`
 and `signoff extract signoff/core.toml core`, the bootstrap's from the same commands on a configuration that
@@ -252,16 +251,16 @@ lists the bootstrap alone. A net's figure adds the capacitors of the extracted n
 coupling holds wiring only, since the switches' own capacitances are in their models.
 
 The differential phase margin of the extracted core in phi2 (core_stability, worst of tail codes 0 and 15
-in both modes) is at least 78.9°. The core's schematic, which has had no estimated wire loads since the core
+in both modes) is at least 79.1°. The core's schematic, which has had no estimated wire loads since the core
 was drawn, is not run by this bench.
 
 | pm_diff_core | tt | ss 1.08 V 85 C | ss 1.08 V 0 C | ff 1.32 V 0 C |
 |---|---|---|---|---|
-| Extracted core | 80.4° | 80.5° | 78.9° | 79.5° |
+| Extracted core | 80.6° | 80.7° | 79.1° | 79.7° |
 
-These figures are from `signoff run signoff/core.toml` on 22 December 2026, after the bootstrap was sized for
-its drawn gate (design note "Layout: the drawn core's wiring took the boost from the flip and short gates"),
-which also gave bootstrap_ron 343 ohm worst at ss 1.08 V 85 C. The plot in doc/core_layout.png is made from
+These figures are from `signoff run signoff/core.toml` on 22 December 2026, with the bootstrap's gate node kept
+clear inside its cell (design note "Layout: the drawn core's wiring took the boost from the flip and short
+gates"), which also gave bootstrap_ron 450 ohm worst at ss 1.08 V 85 C. The plot in doc/core_layout.png is made from
 the GDS by `make layout-png`.
 
 ## Circuit

@@ -210,6 +210,30 @@ and 42.4 mV at ss_cold, where the code 7 holds fell to 0.371 V. It also removed 
 Putting that capacitor back into the extracted netlist brought code 7 at ss_cold to 19.0 mV (holds 0.396 V to
 0.401 V) and left codes 15 and 11 at 33.8 mV and 33.2 mV. We did not keep the change.
 
+## The resized bootstrap held back
+
+The whole stage bench on the schematic with the resized bootstrap (`signoff sim signoff/lazmdac.toml stage
+--corner tt --samples 0`, about 22 minutes) still met its rows at tt, but the residue error at 2.5 MS/s grew
+from 0.090 % FS to 0.210 % FS. The same bench on the previous bootstrap, run alongside it, gave 0.090 % FS.
+
+| Figure at tt, schematic | Previous bootstrap | Resized bootstrap |
+|---|---|---|
+| Residue error, 40 MS/s / 2.5 MS/s | 0.176 / 0.090 % FS | 0.129 / 0.210 % FS |
+| Calibrated code, 10-bit / monitor | 10 / 9 | 10 / 9 |
+| Tested phi2 common-mode error, 10-bit / monitor | 16.9 / 22.6 mV | 16.2 / 22.2 mV |
+| Power, 40 MS/s / 2.5 MS/s | 0.270 mW / 15.5 uW | 0.276 mW / 15.9 uW |
+
+At 2.5 MS/s the residue error already reaches 0.305 % FS at ff 1.32 V 0 C and 0.554 % FS in one mismatch
+sample, against 0.4 % FS, so a doubling at tt cannot go into the stage before its cause is known. The
+larger boost capacitor draws more charge from the input terminal of each bootstrap, and the monitor mode's
+sensor source is the weaker one, which is the first suspect. It is not traced yet.
+
+spice/bootstrap.sp is therefore back at its 152 fF capacitor. The layout keeps the clear tracks beside the
+gate node inside the bootstrap cell and the rectangular capacitor support in the script, which the smaller
+capacitor does not use. With them the core is 153.6 um x 157.5 um, the flip and short gates carry 24.4 fF
+and 23.8 fF, and `signoff run signoff/core.toml` ends SIGNOFF PASS with pm_diff_core 79.1 degrees and
+bootstrap_ron 450 ohm worst.
+
 ## Still open
 
 - The tested common mode on the extracted core misses the 25 mV limit: at tt 27.4 mV, 35.7 mV and 29.8 mV at
@@ -217,6 +241,8 @@ Putting that capacitor back into the extracted netlist brought code 7 at ss_cold
   ss_cold code 7 stays at 45.4 mV even without the CMFB's couplings to other nets.
 - At ss_cold the idle common mode of the extracted core sits 33 mV to 61 mV above vcm in every variant we
   ran, against 3 mV in the schematic. We have not found why.
+- The resized bootstrap doubles the monitor-mode residue error at tt on the schematic, so it is held back
+  (section above), and the ss_cold failure of the drawn core is open again.
 - The flip gate exceeds vdd + 50 mV at ss_cold when an output falls below about 0.36 V, on the extracted
   core for 20.6 ns of the 1.11 us run. The schematic, with the resized bootstrap and no gate wiring, exceeds
   it for 169 ns. The stage rows still run on the schematic, which now boosts its gates harder than the drawn
