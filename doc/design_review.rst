@@ -227,10 +227,10 @@ and the repairs below come from that reading.
      - Serious
      - The samples start one period after a passing calibration, the step sequence keeps one over-range
        case and two function points in place of the ramp, the feedthrough records are 10 periods of wake
-       and 8 samples at each of two codes, the sweep stops at the search result's margin code, and the
-       transient's truncation tolerance is 20 in place of 7 (23 % fewer points, converted samples within
-       0.1 mV). A converting stage run still takes about half an hour with eight runs in parallel, and the
-       whole run stays over the 60 minutes aimed at.
+       and 8 samples at each of two codes, and the sweep stops at the search result's margin code. The decks
+       with the logic run at the analog truncation tolerance of 7 (xtrtol), where ngspice had held them at
+       1, which takes 43 % off a stage run at tt and moves its residues by 0.1 mV at most. A raise of the
+       tolerance to 20 stopped two feedthrough runs and was taken back.
      - the bench run times in the README
    * - The core was not drawn.
      - Serious

@@ -61,3 +61,23 @@ devices, and the stage, search and bias_open decks carry the logic through d_cos
 before and after. The short stage deck above drives the analog stage from sources and did take the 20. The
 option is back at 7, since the feedthrough benches stopped at the ss corners with 20 (design note
 "Feedthrough benches: the transient stopped at the ss corners").
+
+## Truncation tolerance of the decks with the logic
+
+ngspice prints "Reducing trtol to 1 for xspice 'A' devices" for every deck that carries the logic, unless
+xtrtol is set. signoff's [spice] init now sets xtrtol to 7, the analog default, for the stage, search and
+bias_open decks. The stage bench at tt (`signoff sim signoff/lazmdac.toml stage --corner tt --samples 0`,
+schematic) ran both ways at the same time on the same machine:
+
+| Figure at tt | trtol 1 | xtrtol 7 |
+|---|---|---|
+| Run time | 1346 s | 770 s |
+| Residue error, 40 MS/s / 2.5 MS/s | 0.176 / 0.090 % FS | 0.189 / 0.096 % FS |
+| Calibrated code, 10-bit / monitor | 10 / 9 | 10 / 9 |
+| Tested phi2 common-mode error, 10-bit / monitor | 16.9 / 22.6 mV | 17.2 / 22.6 mV |
+| Power, 40 MS/s / 2.5 MS/s | 0.270 mW / 15.5 uW | 0.270 mW / 15.5 uW |
+| Function errors, calibration clocks | 0, 56.63 | 0, 56.63 |
+
+The residues move by 0.1 mV at most, which leaves every row's margin nearly as it was, and the run takes
+43 % less time. The other corners and the mismatch samples were first run this way in the CI run that
+followed.
