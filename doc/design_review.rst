@@ -228,9 +228,10 @@ and the repairs below come from that reading.
      - The samples start one period after a passing calibration, the step sequence keeps one over-range
        case and two function points in place of the ramp, the feedthrough records are 10 periods of wake
        and 8 samples at each of two codes, and the sweep stops at the search result's margin code. The decks
-       with the logic run at the analog truncation tolerance of 7 (xtrtol), where ngspice had held them at
-       1, which takes 43 % off a stage run at tt and moves its residues by 0.1 mV at most. A raise of the
-       tolerance to 20 stopped two feedthrough runs and was taken back.
+       with the logic stay at the truncation tolerance of 1 that ngspice gives XSPICE decks: the analog
+       default of 7 took 43 % off a stage run but moved the monitor-mode residue by up to 0.8 mV. A raise
+       of the analog decks' tolerance to 20 stopped two feedthrough runs and was taken back. The whole run
+       stays over the 60 minutes aimed at.
      - the bench run times in the README
    * - The core was not drawn.
      - Serious

@@ -65,9 +65,9 @@ feedthrough_8b at ss_cold). The transient's truncation tolerance has since gone 
 note "Feedthrough benches: the transient stopped at the ss corners"), and single runs of both benches at all
 four corners (`signoff sim signoff/lazmdac.toml feedthrough_10b --corner C --samples 0`, schematic) give the
 figures in the table. The stage, search and bias_open benches hold the logic in d_cosim, for which ngspice
-had cut the truncation tolerance to 1 whatever the option said. They now run at 7 as well (xtrtol), which at
-tt moved the stage's residues by 0.1 mV and took 43 % off its run time (design note "Stage bench: run time
-of the whole stage").
+had cut the truncation tolerance to 1 whatever the option said. At 7 (xtrtol) a stage run took 43 % less time, but
+the monitor-mode residue moved by up to 0.8 mV, so they stay at 1 (design note "Stage bench: run time of
+the whole stage").
 
 The pm_diff_core and bootstrap_ron figures are from `signoff run signoff/core.toml` on the layout of this
 commit, whose bootstrap cell keeps its gate node clear (design note "Layout: the drawn core's wiring took the
@@ -85,7 +85,7 @@ boost from the flip and short gates"). The planted faults cmfb_sense_cap_decade 
 
 The whole of .ci/run took 86 minutes 19 seconds on the clean clone of commit 64a9ecd, and 3759 s (62.7
 minutes) in the project's CI on the same commits, against the 120 minutes that CI allows and the 60 that the
-project aims at. The decks with the logic then still ran at a truncation tolerance of 1, and now run at 7. The stage's 14 runs (4 corners and 10 mismatch samples) take most of it, because a
+project aims at. The stage's 14 runs (4 corners and 10 mismatch samples) take most of it, because a
 converting stage costs about 40 ms an accepted time point (design note "Stage bench: run time of the whole
 stage"). `make signoff` prints a table of every bench's runs after the verdict, with the longest run and the
 sum over runs, read from the run folders' file times. Single runs at tt before the records were shortened

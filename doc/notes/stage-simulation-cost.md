@@ -65,8 +65,7 @@ option is back at 7, since the feedthrough benches stopped at the ss corners wit
 ## Truncation tolerance of the decks with the logic
 
 ngspice prints "Reducing trtol to 1 for xspice 'A' devices" for every deck that carries the logic, unless
-xtrtol is set. signoff's [spice] init now sets xtrtol to 7, the analog default, for the stage, search and
-bias_open decks. The stage bench at tt (`signoff sim signoff/lazmdac.toml stage --corner tt --samples 0`,
+xtrtol is set. We tried xtrtol 7, the analog default, for the stage, search and bias_open decks. The stage bench at tt (`signoff sim signoff/lazmdac.toml stage --corner tt --samples 0`,
 schematic) ran both ways at the same time on the same machine:
 
 | Figure at tt | trtol 1 | xtrtol 7 |
@@ -78,6 +77,17 @@ schematic) ran both ways at the same time on the same machine:
 | Power, 40 MS/s / 2.5 MS/s | 0.270 mW / 15.5 uW | 0.270 mW / 15.5 uW |
 | Function errors, calibration clocks | 0, 56.63 | 0, 56.63 |
 
-The residues move by 0.1 mV at most, which leaves every row's margin nearly as it was, and the run takes
-43 % less time. The other corners and the mismatch samples were first run this way in the CI run that
-followed.
+At tt the residues moved by 0.1 mV at most and the run took 43 % less time. The other corners did not
+agree. In the clean-clone run of .ci/run that followed (stopped once these runs were in) the residue error at
+2.5 MS/s rose at every corner, and at ff 1.32 V 0 C it crossed the specification's 0.4 % FS.
+
+| Residue error, 40 MS/s / 2.5 MS/s | trtol 1 (clean-clone CI run of commit 64a9ecd) | xtrtol 7 |
+|---|---|---|
+| tt | 0.176 / 0.090 % FS | 0.189 / 0.096 % FS |
+| ss 1.08 V 85 C | 0.273 / 0.204 % FS | 0.274 / 0.233 % FS |
+| ss 1.08 V 0 C | 0.244 / 0.272 % FS | 0.242 / 0.293 % FS |
+| ff 1.32 V 0 C | 0.087 / 0.305 % FS | 0.109 / 0.408 % FS |
+
+The monitor mode's residue moves by up to 0.8 mV with the looser tolerance, which is as large as the margin
+that the row has, so the decks with the logic are back at trtol 1 and xtrtol is not set. A middle value was
+not tried.
