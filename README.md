@@ -26,8 +26,9 @@ doc/design_review.rst, and doc/notes/ keeps a note on each design failure met so
 
 ## Results
 
-From the run of .ci/run on a clean clone of commit 64a9ecd on 22 December 2026 (`make test`, which runs
-`signoff run signoff/core.toml` and then `signoff run signoff/lazmdac.toml`). Every stage figure is from the
+From the run of .ci/run on a clean clone of commit 3b69b48 on 22 December 2026 with an empty HOME (`make
+test`, which runs `signoff run signoff/core.toml` and then `signoff run signoff/lazmdac.toml`). Its stage
+figures are the same, to every digit shown, as those of the clean-clone run of commit 64a9ecd before it. Every stage figure is from the
 schematic. The drawn core is judged on its own extraction by signoff/core.toml (pm_diff_core and
 bootstrap_ron), while the stage's configuration still simulates the core's schematic (open item
 stage_on_drawn_core). The model, the logic's own bench and its flow are not built.
@@ -44,15 +45,15 @@ stage_on_drawn_core). The model, the logic's own bench and its flow are not buil
 | power_40m at tt | 0.6 mW | 0.270 mW | tt | met |
 | power_2m5 at tt (stretch) | 60 µW | 15.5 µW | tt | met |
 | bias_open: rises of done with ibias open | 0 | 0 | every corner | met |
-| feedthrough_10b (and its -60 dBFS stretch row) | -48 dBFS | -133.6 dBFS (single runs at trtol 7, see below) | ss_hot | met |
-| feedthrough_8b (and its -60 dBFS stretch row) | -48 dBFS | -121.8 dBFS (single runs at trtol 7, see below) | ss_hot | met |
+| feedthrough_10b (and its -60 dBFS stretch row) | -48 dBFS | -133.6 dBFS | ss_hot | met |
+| feedthrough_8b (and its -60 dBFS stretch row) | -48 dBFS | -121.8 dBFS | ss_hot | met |
 | pm_diff | 60° | 79.2° | ss_cold | met |
 | pm_cm | 45° | 69.9° | ss_cold | met |
 | search: search result against the sweep | 1 code | 0 | every corner | met |
 | logic_reset: unknown outputs after reset | 0 | 0 | no corner | met |
 | pm_diff_core (core configuration, extracted core) | 60° | 79.1° | ss_cold | met |
 | bootstrap_ron (project, core configuration, extracted bootstrap) | 1 kΩ | 450 Ω (576 Ω at ss_cold in the CI run, before the bootstrap cell kept its gate node clear) | ss_hot | met |
-| booster_pm (project): gain-boost loop margin | 60° | 61.1° | ff_cold | met |
+| booster_pm (project): gain-boost loop margin | 60° | 61.1° (ff_cold); no figure at ss_cold in the last clean-clone run, where one loop's deck found no operating point at trtol 7 | ff_cold | pending |
 | ota_offset_ss_hot (project): tested periods failing with 9 mV at the OTA input | 0 | 0 | ss_hot | met |
 | phi2_cm_40m (project): tested common-mode error, 10-bit mode | 25 mV | 22.1 mV | ss_hot | met |
 | phi2_cm_2m5 (project): tested common-mode error, monitor mode | 25 mV | 29.1 mV | ff_cold | pending |
@@ -60,11 +61,11 @@ stage_on_drawn_core). The model, the logic's own bench and its flow are not buil
 | model_agreement, sndr_monitor, logic_bench | | not built | | pending |
 | flow_setup, flow_hold, flow_route, power goal | | not built | | pending |
 
-In that run two feedthrough runs stopped with "timestep too small" (feedthrough_10b at ss_hot and
-feedthrough_8b at ss_cold). The transient's truncation tolerance has since gone back from 20 to 7 (design
-note "Feedthrough benches: the transient stopped at the ss corners"), and single runs of both benches at all
-four corners (`signoff sim signoff/lazmdac.toml feedthrough_10b --corner C --samples 0`, schematic) give the
-figures in the table. The stage, search and bias_open benches hold the logic in d_cosim, for which ngspice
+In the run of 64a9ecd two feedthrough runs stopped with "timestep too small" (feedthrough_10b at ss_hot
+and feedthrough_8b at ss_cold). The transient's truncation tolerance has since gone back from 20 to 7 (design
+note "Feedthrough benches: the transient stopped at the ss corners"), and every feedthrough run of the last
+run ended. With trtol 7 the booster bench's deck for one loop at ss_cold found no operating point, so that
+row has no figure there and stands in signoff/pending. The stage, search and bias_open benches hold the logic in d_cosim, for which ngspice
 had cut the truncation tolerance to 1 whatever the option said. At 7 (xtrtol) a stage run took 43 % less time, but
 the monitor-mode residue moved by up to 0.8 mV, so they stay at 1 (design note "Stage bench: run time of
 the whole stage").
@@ -72,35 +73,39 @@ the whole stage").
 The pm_diff_core and bootstrap_ron figures are from `signoff run signoff/core.toml` on the layout of this
 commit, whose bootstrap cell keeps its gate node clear (design note "Layout: the drawn core's wiring took the
 boost from the flip and short gates"). The planted faults cmfb_sense_cap_decade (pm_cm falls to
-34.4° at ss_hot) and spine_via_layer (LVS fails) were caught in the same CI run.
+34.4° at ss_hot) and spine_via_layer (LVS fails) were caught in the last CI run.
 
 | Stage figure | tt | ss 1.08 V 85 C | ss 1.08 V 0 C | ff 1.32 V 0 C |
 |---|---|---|---|---|
 | Calibrated code, 10-bit / monitor | 10 / 9 | 11 / 9 | 11 / 9 | 9 / 8 |
 | Residue error, 40 MS/s / 2.5 MS/s | 0.176 / 0.090 % FS | 0.273 / 0.204 % FS | 0.244 / 0.272 % FS | 0.087 / 0.305 % FS |
 | Tested phi2 common-mode error, 10-bit / monitor | 16.9 / 22.6 mV | 22.1 / 21.0 mV | 16.7 / 23.5 mV | 20.4 / 29.1 mV |
-| Feedthrough, 10-bit / monitor, single runs at trtol 7 | -136.5 / -124.2 dBFS | -133.6 / -121.8 dBFS | -135.0 / -123.2 dBFS | -137.2 / -124.6 dBFS |
+| Feedthrough, 10-bit / monitor | -136.5 / -124.2 dBFS | -133.6 / -121.8 dBFS | -135.0 / -123.2 dBFS | -137.2 / -124.6 dBFS |
 
 ## Run times
 
-The whole of .ci/run took 86 minutes 19 seconds on the clean clone of commit 64a9ecd, and 3759 s (62.7
-minutes) in the project's CI on the same commits, against the 120 minutes that CI allows and the 60 that the
-project aims at. The stage's 14 runs (4 corners and 10 mismatch samples) take most of it, because a
-converting stage costs about 40 ms an accepted time point (design note "Stage bench: run time of the whole
-stage"). `make signoff` prints a table of every bench's runs after the verdict, with the longest run and the
-sum over runs, read from the run folders' file times. Single runs at tt before the records were shortened
-took, with five to eight other runs on the same eight cores (`signoff sim ... --corner tt --samples 0`):
+The whole of .ci/run took 77 minutes 48 seconds on the clean clone of commit 3b69b48 on eight cores (508
+CPU minutes), against the 120 minutes that CI allows and the 60 that the project aims at. The clean-clone
+run of 64a9ecd took 86 minutes 19 seconds with other simulations on the machine, and the project's CI took
+3759 s on the same commits. `make signoff` prints the table below after the verdict, read from the run
+folders' file times. From the run of 3b69b48:
 
-| Bench | Run time at tt |
-|---|---|
-| stage (both modes, calibration and 16 samples each) | 1612 s |
-| search (product search, then the sweep to the margin code) | 1819 s |
-| feedthrough_10b (two copies, top code and code 0, 16 samples each) | 1035 s |
-| feedthrough_8b (likewise) | 1146 s |
-| bias_open | 533 s |
-| booster (four loops, four cases each) | 70 s |
-| core_stability (extracted core, core configuration) | 55 s at ss_cold, the longest of four |
-| switch_ron (extracted bootstrap, core configuration) | 7 s |
+| Bench | Runs | Longest run | Its corner or sample | All runs |
+|---|---|---|---|---|
+| stage | 14 | 1354 s | tt_sample_5 | 18500 s |
+| search | 4 | 1580 s | ss_cold | 6003 s |
+| bias_open | 4 | 528 s | ss_cold | 2037 s |
+| feedthrough_8b | 4 | 471 s | ss_cold | 1845 s |
+| feedthrough_10b | 4 | 376 s | ff_cold | 1389 s |
+| offset | 1 | 258 s | ss_hot | 258 s |
+| booster | 4 | 75 s | ss_cold | 172 s |
+| stability | 4 | 18 s | ss_cold | 62 s |
+| core_stability (core configuration) | 4 | 59 s | ss_cold | 194 s |
+| switch_ron (core configuration) | 4 | 6 s | ss_hot | 21 s |
+
+The stage's 14 runs (4 corners and 10 mismatch samples) take most of it, because a converting stage costs
+about 40 ms an accepted time point (design note "Stage bench: run time of the whole stage"), and the decks
+that carry the logic run at the truncation tolerance of 1 that ngspice gives XSPICE decks.
 
 ## Use
 

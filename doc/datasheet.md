@@ -68,8 +68,8 @@ done stays low and the stage stops until pd or mode changes.
 
 The stage converts in both modes on the schematic at all four corners: the search finds a code, done rises
 56.6 periods after pd or the mode change, and every decision and residue of the step sequence is within its
-limits. The figures below are from the run of .ci/run on a clean clone of commit 64a9ecd on 22 December
-2026, on the schematic. The README's results table gives every row of that run with its worst corner.
+limits. The figures below are from the run of .ci/run on a clean clone of commit 3b69b48 on 22 December
+2026, on the schematic. The stage figures are the same as those of the clean-clone run of commit 64a9ecd. The README's results table gives every row of that run with its worst corner.
 
 | Figure | tt | ss 1.08 V 85 C | ss 1.08 V 0 C | ff 1.32 V 0 C | Limit |
 |---|---|---|---|---|---|
@@ -87,9 +87,10 @@ power, with ibias sourced by the bench. Over the 10 mismatch samples at tt the r
 0.237 % FS at 40 MS/s, and at 2.5 MS/s 0.087 % FS to 0.272 % FS in nine samples and 0.554 % FS in sample 9,
 which misses the specification's 0.4 % FS and stays open.
 
-The feedthrough figures come from single runs of each bench at each corner after the truncation tolerance
-went back to 7 (`signoff sim signoff/lazmdac.toml feedthrough_10b --corner C --samples 0`, schematic), since
-in the CI run feedthrough_10b at ss 1.08 V 85 C and feedthrough_8b at ss 1.08 V 0 C stopped with "timestep
+In the same run the booster bench's deck for the pgate_p loop at ss 1.08 V 0 C found no operating point
+at trtol 7, so booster_pm has no figure at that corner and stays open (the block results below come from
+`make booster-pm` before the change). The feedthrough benches ran at every corner once the truncation tolerance went back to 7, since in the
+run of 64a9ecd feedthrough_10b at ss 1.08 V 85 C and feedthrough_8b at ss 1.08 V 0 C stopped with "timestep
 too small" (design note "Feedthrough benches: the transient stopped at the ss corners"). The phi2 common
 mode of the monitor mode misses the project's 25 mV at ff 1.32 V 0 C, because the next stage's opening kick
 reaches the CMFB before its sense switches open (design note "CMFB: the next stage's opening kick sets the
