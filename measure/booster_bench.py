@@ -8,7 +8,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 NETWORK = ROOT / "bench/stability.sp"
-ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|singular matrix", re.M)
+# A transient operating point can stop before the 100 Mohm servos settle, so it counts as a failure.
+ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|singular matrix"
+                    r"|Transient op started", re.M)
 
 # loop net, cascode whose gate it drives, booster family
 LOOPS = [
@@ -27,6 +29,15 @@ CASES = [
 ]
 
 SWEEP = "dec 40 10k 30g"
+
+# node of the stability bench's network and the level that its servo gives it with both outputs at vcm
+SERVO_LEVELS = [
+    ("outp", "vcm"),
+    ("outn", "vcm"),
+    ("sum_p", "vcmi"),
+    ("sum_n", "vcmi"),
+    ("vcmfb", "vbpl"),
+]
 
 
 class BenchError(Exception):
@@ -127,8 +138,8 @@ def network_lines(probe_name="ota_probe"):
             break
         if words and (words[0].lower() in (".lib", ".include", ".end") or re.match(r"\.param\s+vdd\s*=", line, re.I)):
             continue
-        # The stability bench's operating-point seeds suit its own decks; from them some probe decks at
-        # ss 1.08 V 0 C found no operating point, and from scratch every one does.
+        # The stability bench's seeds are its bias at tt. Each loop deck gets the bias's own operating point
+        # at its corner and case instead (bias_seeds).
         if words and words[0].lower() == ".nodeset":
             continue
         if words and words[0].lower() == "xota":
@@ -142,10 +153,8 @@ def network_lines(probe_name="ota_probe"):
     return body
 
 
-def control_lines(net):
-    lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
-    for suffix, code, mode in CASES:
-        lines += [
+def control_lines(net, suffix, code, mode):
+    return [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
             f"alter vcode dc={code}",
             f"alter vmode dc={mode}",
             "alter @v.xota.vbreak[acmag]=1",
@@ -156,14 +165,87 @@ def control_lines(net):
             "alter @i.xota.ibreak[acmag]=1",
             f"ac {SWEEP}",
             f"wrdata {net}_{suffix}_current.txt i(v.xota.vbreak)",
-        ]
-    return lines + ["quit", ".endc"]
+            "quit", ".endc"]
 
 
-def deck_text(header, netlist, probe, net):
-    return "\n".join([f"Booster loop at {net}, broken at the cascode gate, main loop closed in phi2",
+def deck_text(header, netlist, probe, net, case, seed):
+    suffix, code, mode = case
+    return "\n".join([f"Booster loop at {net}, broken at the cascode gate, main loop closed in phi2, {suffix}",
                       f".include {header}", f".include {netlist}", probe.rstrip("\n"),
-                      *network_lines(), *control_lines(net), ".end"]) + "\n"
+                      *network_lines(), *nodeset_lines(seed), *control_lines(net, suffix, code, mode),
+                      ".end"]) + "\n"
+
+
+# OPERATING-POINT SEED
+
+def printed_nodes(path):
+    """Node voltages from an op plot written by print all, device-internal nodes and branches left out."""
+    values = {}
+    try:
+        lines = Path(path).read_text().split("\n")
+    except OSError as error:
+        raise BenchError(f"cannot read {path}: {error}") from None
+    for number, line in enumerate(lines, 1):
+        words = line.split()
+        if len(words) != 3 or words[1] != "=" or "#" in words[0]:
+            continue
+        try:
+            value = float(words[2])
+        except ValueError:
+            raise BenchError(f"{path}:{number}: not a number") from None
+        if not math.isfinite(value):
+            raise BenchError(f"{path}:{number}: {words[0]} is {words[2]}")
+        values[words[0].lower()] = value
+    if not values:
+        raise BenchError(f"{path} holds no node voltages")
+    return values
+
+
+def solve(folder, stem, title, body, cases):
+    """The operating point of a deck in each of the cases, one print file a case."""
+    control = [".control", "set num_threads=1"]
+    for suffix, code, mode in cases:
+        control += [f"alter vcode dc={code}", f"alter vmode dc={mode}", "op", f"print all > {stem}_{suffix}.txt"]
+    deck = Path(folder) / f"{stem}.sp"
+    deck.write_text("\n".join([title, *body, *control, "quit", ".endc", ".end"]) + "\n")
+    run(folder, deck)
+    return {suffix: printed_nodes(Path(folder) / f"{stem}_{suffix}.txt") for suffix, _, _ in cases}
+
+
+def grounded_sources(network):
+    """Nodes that a voltage-like source of the network holds against ground, which take no seed."""
+    held = set()
+    for line in network:
+        words = line.split()
+        if len(words) > 2 and words[0][0].lower() in "vbe" and words[2] == "0":
+            held.add(words[1].lower())
+    return held
+
+
+def seeds(folder, header, netlist, ota, extra):
+    """A full operating point of the closed cell in each case, to seed the loop decks.
+
+    From ngspice's default start the Newton search of a loop deck at ss 1.08 V 0 C can throw the summing
+    nodes and vcmfb, which hang on the bench's 100 Mohm and 10 Mohm servos, far off and end in NaN, and
+    the transient that ngspice falls back on stops before those servos settle. The seed deck is the cell
+    with the loop closed and every one of those nodes held at the level that its servo drives it to when
+    the outputs sit at vcm. Every node of its solution then seeds the loop deck, which lets them go."""
+    network = network_lines()
+    header_words = ota[0].split()
+    closed = "\n".join([*extra, " ".join([header_words[0], "ota_probe", *header_words[2:]]), *ota[1:]])
+    holds = [f"Vhold_{node} {node} {level} 0" for node, level in SERVO_LEVELS]
+    held = grounded_sources(network)
+    found = {}
+    for case in CASES:
+        suffix = case[0]
+        body = [f".include {header}", f".include {netlist}", closed, *network, *holds]
+        point = solve(folder, f"booster_seed_{suffix}", "Closed cell with the servo nodes held", body, [case])
+        found[suffix] = {name: value for name, value in point[suffix].items() if name not in held}
+    return found
+
+
+def nodeset_lines(seed):
+    return [f".nodeset v({name})={value:.6g}" for name, value in sorted(seed.items())]
 
 
 # LOOP GAIN
@@ -268,11 +350,7 @@ def schematic_cells(netlist):
     return subckt_text(ROOT / "spice/ota.sp"), extra
 
 
-def simulate(folder, header, netlist, net, cascode):
-    ota, extra = schematic_cells(netlist)
-    probe = "\n".join([*extra, probe_copy(ota, net, cascode)])
-    deck = Path(folder) / f"booster_{net}.sp"
-    deck.write_text(deck_text(header, netlist, probe, net))
+def run(folder, deck):
     try:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=1200)
     except subprocess.TimeoutExpired:
@@ -281,8 +359,19 @@ def simulate(folder, header, netlist, net, cascode):
     log.write_text(done.stdout + done.stderr)
     if done.returncode != 0 or ERRORS.search(done.stdout + done.stderr):
         raise BenchError(f"ngspice failed on {deck}; see {log}")
+
+
+def simulate(folder, header, netlist, net, cascode, seeds):
+    ota, extra = schematic_cells(netlist)
+    probe = "\n".join([*extra, probe_copy(ota, net, cascode)])
     results = {}
-    for suffix, _, _ in CASES:
+    for case in CASES:
+        suffix = case[0]
+        deck = Path(folder) / f"booster_{net}_{suffix}.sp"
+        seed = dict(seeds[suffix])
+        seed[f"xota.{net}_cascode"] = seed[f"xota.{net}"]
+        deck.write_text(deck_text(header, netlist, probe, net, case, seed))
+        run(folder, deck)
         freq, (booster, cascode_side) = read_complex(Path(folder) / f"{net}_{suffix}_voltage.txt", 2)
         freq_current, (current,) = read_complex(Path(folder) / f"{net}_{suffix}_current.txt", 1)
         if freq != freq_current:
@@ -297,9 +386,10 @@ def simulate(folder, header, netlist, net, cascode):
 def main():
     folder = os.environ["SIGNOFF_DIR"]
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    points = seeds(folder, header, netlist, *schematic_cells(netlist))
     margins, unity = {}, {}
     for net, cascode, family in LOOPS:
-        for suffix, (pm, ugf) in simulate(folder, header, netlist, net, cascode).items():
+        for suffix, (pm, ugf) in simulate(folder, header, netlist, net, cascode, points).items():
             margins[(family, f"{net}_{suffix}")] = pm
             unity[f"{net}_{suffix}"] = ugf
             print(f"pm_{net}_{suffix}_deg = {pm:.2f}")
