@@ -167,7 +167,7 @@ def test_small_loop_in_ngspice(tmp_path):
     (tmp_path / "netlist.sp").write_text(LOOP)
     probe = booster.probe_copy(booster.subckt_text(tmp_path / "netlist.sp"), "gate_n", "XM3")
     deck = ["small loop", f".include {tmp_path / 'netlist.sp'}", probe, "XOTA vdd 0 ota_probe", "Vdd vdd 0 1",
-            "Vcode code 0 0", "Vmode mode 0 0", *booster.control_lines("gate_n"), ".end"]
+            "Vcode code 0 0", "Vmode mode 0 0", *booster.control_lines("gate_n", "10b_code15", 1, 0), ".end"]
     (tmp_path / "loop.sp").write_text("\n".join(deck) + "\n")
     subprocess.run(["ngspice", "-b", "loop.sp"], cwd=tmp_path, capture_output=True, check=True, timeout=60)
     freq, (booster_side, cascode_side) = booster.read_complex(tmp_path / "gate_n_10b_code15_voltage.txt", 2)
@@ -177,3 +177,26 @@ def test_small_loop_in_ngspice(tmp_path):
     assert pm == pytest.approx(expected_pm, abs=0.1)
     assert ugf == pytest.approx(expected_ugf, rel=1e-3)
     assert 30 < pm < 70
+
+
+# OPERATING-POINT SEED
+
+def test_printed_nodes_keep_node_voltages_only(tmp_path):
+    (tmp_path / "op.txt").write_text("vdd#branch = -1.0e-03\nxota.gate_n = 7.25e-01\n"
+                                     "n.xota.xm3.nsg13_lv_nmos#gp = 1.0e-01\nOutp = 6.0e-01\n")
+    assert booster.printed_nodes(tmp_path / "op.txt") == {"xota.gate_n": 0.725, "outp": 0.6}
+    (tmp_path / "nan.txt").write_text("vcmi = nan\n")
+    with pytest.raises(booster.BenchError, match="vcmi is nan"):
+        booster.printed_nodes(tmp_path / "nan.txt")
+
+
+def test_grounded_sources_take_no_seed():
+    network = ["Vdd vdd 0 {vdd}", "Vzp outp oap dc 0 ac 0", "Bt1 t1 0 v=v(vdd)*v(code)",
+               "Esp sp0 vcmi sdc 0 0.5", "Izp 0 oap dc 0 ac 0", "XOTA a b ota"]
+    assert booster.grounded_sources(network) == {"vdd", "t1"}
+
+
+def test_servo_levels_name_network_nodes():
+    network = " ".join(booster.network_lines()).lower().split()
+    for node, level in booster.SERVO_LEVELS:
+        assert node in network and level in network
