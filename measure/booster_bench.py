@@ -138,8 +138,8 @@ def network_lines(probe_name="ota_probe"):
             break
         if words and (words[0].lower() in (".lib", ".include", ".end") or re.match(r"\.param\s+vdd\s*=", line, re.I)):
             continue
-        # The stability bench's seeds are its bias at tt. Each loop deck gets the bias's own operating point
-        # at its corner and case instead (bias_seeds).
+        # The stability bench's seeds are its bias at tt. Each loop deck takes a full seed of its own
+        # corner and case instead (seeds).
         if words and words[0].lower() == ".nodeset":
             continue
         if words and words[0].lower() == "xota":
@@ -225,23 +225,20 @@ def grounded_sources(network):
 def seeds(folder, header, netlist, ota, extra):
     """A full operating point of the closed cell in each case, to seed the loop decks.
 
-    From ngspice's default start the Newton search of a loop deck at ss 1.08 V 0 C can throw the summing
-    nodes and vcmfb, which hang on the bench's 100 Mohm and 10 Mohm servos, far off and end in NaN, and
-    the transient that ngspice falls back on stops before those servos settle. The seed deck is the cell
-    with the loop closed and every one of those nodes held at the level that its servo drives it to when
-    the outputs sit at vcm. Every node of its solution then seeds the loop deck, which lets them go."""
+    From ngspice's default start the Newton search of a loop deck at ss 1.08 V 0 C can end in NaN, because
+    the summing nodes have no DC path but the bench's 100 Mohm servos. The transient that ngspice falls
+    back on can stop before those servos settle. The seed deck is the cell with the loop closed and its
+    outputs, summing nodes and vcmfb held at the levels that the servos give them when the outputs sit at
+    vcm. Every node of its solution seeds the loop deck, which lets the held nodes go."""
     network = network_lines()
     header_words = ota[0].split()
     closed = "\n".join([*extra, " ".join([header_words[0], "ota_probe", *header_words[2:]]), *ota[1:]])
     holds = [f"Vhold_{node} {node} {level} 0" for node, level in SERVO_LEVELS]
     held = grounded_sources(network)
-    found = {}
-    for case in CASES:
-        suffix = case[0]
-        body = [f".include {header}", f".include {netlist}", closed, *network, *holds]
-        point = solve(folder, f"booster_seed_{suffix}", "Closed cell with the servo nodes held", body, [case])
-        found[suffix] = {name: value for name, value in point[suffix].items() if name not in held}
-    return found
+    body = [f".include {header}", f".include {netlist}", closed, *network, *holds]
+    points = solve(folder, "booster_seed", "Closed cell with the servo nodes held", body, CASES)
+    return {suffix: {name: value for name, value in point.items() if name not in held}
+            for suffix, point in points.items()}
 
 
 def nodeset_lines(seed):
