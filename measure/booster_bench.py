@@ -8,9 +8,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 NETWORK = ROOT / "bench/stability.sp"
-# A transient operating point can stop before the 100 Mohm servos settle, so it counts as a failure.
-ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|singular matrix"
-                    r"|Transient op started", re.M)
+ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|singular matrix", re.M)
+# A loop deck's transient operating point can stop before the 100 Mohm servos settle, so it is a failure there.
+TRANSIENT_OP = re.compile(r"Transient op started")
 
 # loop net, cascode whose gate it drives, booster family
 LOOPS = [
@@ -202,13 +202,17 @@ def printed_nodes(path):
 
 
 def solve(folder, stem, title, body, cases):
-    """The operating point of a deck in each of the cases, one print file a case."""
-    control = [".control", "set num_threads=1"]
+    """The operating point of a deck in each of the cases, one print file a case.
+
+    The point is the end of a 50 us transient from zero in steps of 10 ns. Newton's method from zero can
+    end in NaN here, and ngspice's own fallback, a transient from the state that the failed gmin and
+    source stepping leave, stopped on a too small timestep."""
+    control = [".control", "set num_threads=1", "optran 0 0 0 10n 50u 0"]
     for suffix, code, mode in cases:
         control += [f"alter vcode dc={code}", f"alter vmode dc={mode}", "op", f"print all > {stem}_{suffix}.txt"]
     deck = Path(folder) / f"{stem}.sp"
     deck.write_text("\n".join([title, *body, *control, "quit", ".endc", ".end"]) + "\n")
-    run(folder, deck)
+    run(folder, deck, transient=True)
     return {suffix: printed_nodes(Path(folder) / f"{stem}_{suffix}.txt") for suffix, _, _ in cases}
 
 
@@ -229,7 +233,9 @@ def seeds(folder, header, netlist, ota, extra):
     the summing nodes have no DC path but the bench's 100 Mohm servos. The transient that ngspice falls
     back on can stop before those servos settle. The seed deck is the cell with the loop closed and its
     outputs, summing nodes and vcmfb held at the levels that the servos give them when the outputs sit at
-    vcm. Every node of its solution seeds the loop deck, which lets the held nodes go."""
+    vcm, so that nothing in it is slower than the bias wake and a transient operating point is a settled
+    one. Every node of its solution seeds the loop deck, which lets the held nodes go and must find its
+    own point by Newton's method."""
     network = network_lines()
     header_words = ota[0].split()
     closed = "\n".join([*extra, " ".join([header_words[0], "ota_probe", *header_words[2:]]), *ota[1:]])
@@ -347,7 +353,7 @@ def schematic_cells(netlist):
     return subckt_text(ROOT / "spice/ota.sp"), extra
 
 
-def run(folder, deck):
+def run(folder, deck, transient=False):
     try:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=1200)
     except subprocess.TimeoutExpired:
@@ -356,6 +362,8 @@ def run(folder, deck):
     log.write_text(done.stdout + done.stderr)
     if done.returncode != 0 or ERRORS.search(done.stdout + done.stderr):
         raise BenchError(f"ngspice failed on {deck}; see {log}")
+    if not transient and TRANSIENT_OP.search(done.stdout + done.stderr):
+        raise BenchError(f"the operating point of {deck} came from a transient; see {log}")
 
 
 def simulate(folder, header, netlist, net, cascode, seeds):
