@@ -185,7 +185,8 @@ corners and the mismatch samples were not rerun.
   ss 0 C or ss 85 C with gmin and source stepping both failing, while seeding any one group of nodes (bias,
   OTA or the top level) with a neighbouring solution converged. The cell as committed converged in every
   run listed here, including `make booster-pm` without the [spice] options, but the decks need a sturdier
-  operating point before the next change to the core.
+  operating point before the next change to the core. The booster decks now take a full seed solved in
+  the same run (design note "Booster bench: operating point of the loop decks").
 - The coupling of the booster outputs into vbnc and vbpc is still there. Attempt 2 shows what it is worth, 5 to
   6 degrees on each family, if a way is found to feed the output cascodes' gates that keeps the operating
   point and the DC sweeps clean.

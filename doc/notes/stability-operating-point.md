@@ -22,7 +22,8 @@ The bench seeds every case with the bias's own operating point at tt in the moni
 (its 40 internal nodes and the six bias outputs, as that deck printed them). With the seed all four cases
 converge at all four corners and give the same margins as before wherever both ran (ss 0 C, code 0 in the
 10-bit mode: 82.44 degrees with and without). The booster bench's probe decks do not take the seed: at
-ss 0 C the pgate_n deck found no operating point from it, and from scratch every probe deck converges.
+ss 0 C the pgate_n deck found no operating point from it. They take a full seed of their own corner and
+case instead (design note "Booster bench: operating point of the loop decks").
 
 | Corner | pm_diff, worst case | pm_cm, worst case |
 |---|---|---|
