@@ -205,8 +205,8 @@ def solve(folder, stem, title, body, cases):
     """The operating point of a deck in each of the cases, one print file a case.
 
     The point is the end of a 50 us transient from zero in steps of 10 ns. Newton's method from zero can
-    end in NaN here, and ngspice's own fallback, a transient from the state that the failed gmin and
-    source stepping leave, stopped on a too small timestep."""
+    end in NaN here, and ngspice's own transient fallback, run after the failed gmin and source stepping,
+    stopped on a too small timestep."""
     control = [".control", "set num_threads=1", "optran 0 0 0 10n 50u 0"]
     for suffix, code, mode in cases:
         control += [f"alter vcode dc={code}", f"alter vmode dc={mode}", "op", f"print all > {stem}_{suffix}.txt"]
