@@ -234,6 +234,40 @@ capacitor does not use. With them the core is 153.6 um x 157.5 um, the flip and 
 and 23.8 fF, and `signoff run signoff/core.toml` ends SIGNOFF PASS with pm_diff_core 79.1 degrees and
 bootstrap_ron 450 ohm worst.
 
+## The whole stage bench on the present drawn core
+
+We ran the whole stage bench once at each of three corners on the extracted core of the present layout, with
+its 152 fF bootstrap (commit 655713f with the core and bootstrap layout keys added to the stage's
+configuration, `signoff sim signoff/lazmdac.toml stage --corner C --samples 0`). The other cells are schematics.
+The schematic column repeats the clean-clone CI run of commit 3b69b48.
+
+| Figure | tt, extracted | tt, schematic | ss 1.08 V 0 C, extracted | ff 1.32 V 0 C, extracted | ff 1.32 V 0 C, schematic |
+|---|---|---|---|---|---|
+| Residue error, 40 MS/s | 0.200 % FS | 0.176 % FS | 16.2 % FS | 0.314 % FS | 0.087 % FS |
+| Residue error, 2.5 MS/s | 0.371 % FS | 0.090 % FS | 0.304 % FS | 0.968 % FS | 0.305 % FS |
+| Function errors | 0 | 0 | 5 | 0 | 0 |
+| Tested phi2 common-mode error, 40 MS/s / 2.5 MS/s | 50.6 / 52.9 mV | 16.9 / 22.6 mV | 338 / 50.4 mV | 53.8 / 62.4 mV | 20.4 / 29.1 mV |
+| Power, 40 MS/s | 0.375 mW | 0.270 mW | 0.383 mW | 0.396 mW | 0.279 mW |
+| Run time | 33.1 min | 22.4 min | 34.5 min | 32.3 min | |
+
+Each run took about 1.5 times as long as on the schematic, since the extraction has 645 devices where the
+schematic's fingers are single devices, and 1821 wiring capacitors.
+
+The ss 1.08 V 0 C failure is the one that the short deck showed. At ff 1.32 V 0 C the monitor mode's residues
+are low by a share that grows with the output, 1.1 % at 0.22 V and 2.2 % at 0.39 V, where the schematic's are
+within 0.1 %. The short deck shows the same (`python3 -m measure.cycle --corner ff_cold --mode 8b --codes 9
+--wake 12 --inputs 0.11,0.396,-0.396`, extracted core of the present layout against the schematic). The
++0.396 V input is held at 0.3833 V against 0.3899 V, and so are the tested periods, which take no input at
+all (0.3946 V against 0.3983 V), so the input sampling is not the cause. In phi2 the output common mode
+climbs from 0.633 V to 0.648 V on the extracted core, where the schematic stays at 0.621 V to 0.622 V, and the
+summing nodes sit 27 mV above vcmi against 13 mV. An output of +0.39 V then puts outp near 0.84 V, past the
+headroom of the PMOS cascodes at that corner. This failure therefore follows from the common mode, like the
+phi2 common-mode rows.
+
+The extra power is the wiring. The phi2 supply current in the monitor mode's wake is the same as the
+schematic's to within 1 uA, while the phi1 peaks are 9 uA higher, and 2 pF of wiring switched at 40 MHz and
+1.2 V alone accounts for about 0.1 mW.
+
 ## Still open
 
 - The tested common mode on the extracted core misses the 25 mV limit: at tt 27.4 mV, 35.7 mV and 29.8 mV at
@@ -250,8 +284,10 @@ bootstrap_ron 450 ohm worst.
 - The top-plate gate reaches 1.437 V for 0.93 ns at ff_cold while the deck starts from 0 V.
 - The bootstrap's bottom plate dips 68 mV below ground at turn-on under a drawn gate at tt, so the devices on
   it see up to vdd + 68 mV for a moment.
-- The whole stage bench was not run on the extracted core, and signoff/lazmdac.toml still runs the stage rows
-  on the schematic.
+- The whole stage bench has run on the extracted core at three corners (section above), and
+  signoff/lazmdac.toml still runs the stage rows on the schematic. If every bench that holds the core ran 1.5
+  times as long, the 508 CPU minutes of the last clean-clone CI run would become about 750, about 110 minutes
+  of CI on 8 cores by estimate, against the 60-minute aim and the 120-minute limit.
 
 ## Commands
 
