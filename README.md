@@ -53,7 +53,7 @@ stage_on_drawn_core). The model, the logic's own bench and its flow are not buil
 | logic_reset: unknown outputs after reset | 0 | 0 | no corner | met |
 | pm_diff_core (core configuration, extracted core) | 60° | 79.1° | ss_cold | met |
 | bootstrap_ron (project, core configuration, extracted bootstrap) | 1 kΩ | 450 Ω (576 Ω at ss_cold in the CI run, before the bootstrap cell kept its gate node clear) | ss_hot | met |
-| booster_pm (project): gain-boost loop margin | 60° | 61.1° (ff_cold); no figure at ss_cold in the last clean-clone run, where one loop's deck found no operating point at trtol 7 | ff_cold | pending |
+| booster_pm (project): gain-boost loop margin | 60° | 61.1° (single runs of the booster bench at each corner, commit 332f5a2) | ff_cold | met |
 | ota_offset_ss_hot (project): tested periods failing with 9 mV at the OTA input | 0 | 0 | ss_hot | met |
 | phi2_cm_40m (project): tested common-mode error, 10-bit mode | 25 mV | 22.1 mV | ss_hot | met |
 | phi2_cm_2m5 (project): tested common-mode error, monitor mode | 25 mV | 29.1 mV | ff_cold | pending |
@@ -64,8 +64,10 @@ stage_on_drawn_core). The model, the logic's own bench and its flow are not buil
 In the run of 64a9ecd two feedthrough runs stopped with "timestep too small" (feedthrough_10b at ss_hot
 and feedthrough_8b at ss_cold). The transient's truncation tolerance has since gone back from 20 to 7 (design
 note "Feedthrough benches: the transient stopped at the ss corners"), and every feedthrough run of the last
-run ended. With trtol 7 the booster bench's deck for one loop at ss_cold found no operating point, so that
-row has no figure there and stands in signoff/pending. The stage, search and bias_open benches hold the logic in d_cosim, for which ngspice
+run ended. With trtol 7 the booster bench's deck for one loop at ss_cold found no operating point in that
+run. Each loop deck now starts from a seed that the bench solves in the same run, the closed cell with its
+servo nodes held (design note "Booster bench: operating point of the loop decks"), and single runs of the
+bench at the four corners give 61.1° worst. The stage, search and bias_open benches hold the logic in d_cosim, for which ngspice
 had cut the truncation tolerance to 1 whatever the option said. At 7 (xtrtol) a stage run took 43 % less time, but
 the monitor-mode residue moved by up to 0.8 mV, so they stay at 1 (design note "Stage bench: run time of
 the whole stage").

@@ -88,8 +88,9 @@ power, with ibias sourced by the bench. Over the 10 mismatch samples at tt the r
 which misses the specification's 0.4 % FS and stays open.
 
 In the same run the booster bench's deck for the pgate_p loop at ss 1.08 V 0 C found no operating point
-at trtol 7, so booster_pm has no figure at that corner and stays open (the block results below come from
-`make booster-pm` before the change). The feedthrough benches ran at every corner once the truncation tolerance went back to 7, since in the
+at trtol 7. The bench now solves a seed for each loop deck in the same run (design note "Booster bench:
+operating point of the loop decks"), and single runs at the four corners (commit 332f5a2, schematic) give
+62.8°, 63.3°, 63.3° and 61.1° at tt, ss 1.08 V 85 C, ss 1.08 V 0 C and ff 1.32 V 0 C. The feedthrough benches ran at every corner once the truncation tolerance went back to 7, since in the
 run of 64a9ecd feedthrough_10b at ss 1.08 V 85 C and feedthrough_8b at ss 1.08 V 0 C stopped with "timestep
 too small" (design note "Feedthrough benches: the transient stopped at the ss corners"). The phi2 common
 mode of the monitor mode misses the project's 25 mV at ff 1.32 V 0 C, because the next stage's opening kick
@@ -191,8 +192,9 @@ What the crossings found, and what stays open:
 - The operating point fails in three decks: the core deck in the monitor mode at code 15 at ss 1.08 V 0 C
   with typical capacitors, the OTA deck at code 0 in the 10-bit mode at ff 1.08 V 85 C (the loop gain never
   crosses 0 dB, so the operating point found is not the amplifier's), and the booster bench at both 1.08 V
-  crossings. These decks find their operating point from seeds taken at tt, and this is the open item
-  booster_operating_point.
+  crossings. The booster bench now solves its own seed in each run and finds its point at all four
+  crossings (63.7°, 64.4°, 62.4° and 63.5°, `python3 -m measure.crossings --only booster`, commit 332f5a2).
+  The other two decks still start from seeds taken at tt, which is the open item booster_operating_point.
 - At ff 1.08 V 85 C the OTA's headroom is 17 mV short at code 15, as at ff 1.32 V 0 C, and leakage raises
   the monitor-mode tail at code 0 to a tenth of the 10-bit tail rather than a sixteenth. The tested phi2
   common mode is 29.0 mV off, over the project's 25 mV, as in the monitor mode at ff 1.32 V 0 C.
