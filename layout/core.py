@@ -191,9 +191,10 @@ class Block:
     in more than one channel, or a port, is joined on a Metal4 spine near the middle of its pins, which
     crosses only rows free of Metal4 there."""
 
-    def __init__(self, layout, name, ports, quiet=None):
+    def __init__(self, layout, name, ports, quiet=None, shielded=None):
         self.layout, self.cell, self.ports = layout, layout.create_cell(name), ports
         self.quiet = dict(quiet or {})  # net: empty tracks kept on each side of it
+        self.shielded = dict(shielded or {})  # net: the supply drawn on the tracks on each side of it
         self.pen = Pen(self.cell)
         self.rows = []
 
@@ -220,9 +221,12 @@ class Block:
         # SPINES
         nets = _ordered(pin[0] for pin in pins)
         channels_of = {net: sorted({pin[2] for pin in pins if pin[0] == net}) for net in nets}
+        guarded = set(self.quiet) | set(self.shielded)
+        reach = {supply: {channel for net, chosen in channels_of.items() if self.shielded.get(net) == supply for channel in chosen}
+                 for supply in set(self.shielded.values())}
         spines = {}
         for net in nets:
-            chosen = channels_of[net]
+            chosen = sorted(set(channels_of[net]) | reach.get(net, set()))
             if len(chosen) < 2 and net not in self.ports:
                 continue
             low, high = chosen[0], last if pins_on_top and net in self.ports else chosen[-1]
@@ -233,14 +237,14 @@ class Block:
                 crossed = [(a, b) for r, a, b in blocked if low <= 2 * r and 2 * r + 1 <= high]
                 if any(a - 0.45 < sx < b + 0.45 for a, b in crossed):
                     continue
-                if any(abs(sx - other) < (QUIET_CLEARANCE if {net, name} & set(self.quiet) else 0.6) and lo <= high and low <= hi
+                if any(abs(sx - other) < (QUIET_CLEARANCE if {net, name} & guarded else 0.6) and lo <= high and low <= hi
                        for name, (other, lo, hi) in spines.items()):
                     continue
                 break
             spines[net] = (sx, low, high)
 
         # TRACKS, PACKED BY LEFT EDGE
-        tracks, counts = {}, [0] * last
+        tracks, shields, counts = {}, [], [0] * last
         for channel in range(last):
             spans = []
             for net in nets:
@@ -252,13 +256,28 @@ class Block:
                 spans.append((min(xs) - 0.2, max(max(xs) + 0.2, min(xs) + 0.4), net))
             # No net runs beside a quiet one: its neighbouring tracks stay empty along its span.
             used = []
-            spans.sort(key=lambda span: (span[2] not in self.quiet, span[0]))
+            spans.sort(key=lambda span: (span[2] not in guarded, span[0]))
+
+            def taken(index, left, right, net):
+                return any(abs(index - k) <= max(self.quiet.get(net, 0), self.quiet.get(other, 0)) and other != net
+                           for k, a, b, other in used if not (right + 0.5 <= a or b + 0.5 <= left))
+
             for left, right, net in spans:
-                near = [(k, max(self.quiet.get(net, 0), self.quiet.get(other, 0)))
-                        for k, a, b, other in used if not (right + 0.5 <= a or b + 0.5 <= left)]
-                index = 0
-                while any(abs(index - k) <= guard for k, guard in near):
-                    index += 1
+                supply = self.shielded.get(net)
+                if supply:
+                    # A shielded net runs between two tracks of its supply, each drawn on to the supply's spine.
+                    sx = spines[supply][0]
+                    wide = (min(left, sx - 0.2), max(right, sx + 0.2))
+                    index = 1
+                    while taken(index, left, right, net) or any(taken(side, *wide, supply) for side in (index - 1, index + 1)):
+                        index += 1
+                    for side in (index - 1, index + 1):
+                        used.append((side, *wide, supply))
+                        shields.append((supply, channel, side, *wide))
+                else:
+                    index = 0
+                    while taken(index, left, right, net):
+                        index += 1
                 used.append((index, left, right, net))
                 tracks[net, channel] = (index, left, right)
             counts[channel] = max((k for k, _, _, _ in used), default=-1) + 1
@@ -305,11 +324,16 @@ class Block:
             pen.box("m3", left, ty - TRACK_WIDTH / 2, right, ty + TRACK_WIDTH / 2)
             if net in spines:
                 pen.square("via3", spines[net][0], ty, 0.19)
+        for net, channel, index, left, right in shields:
+            ty = track_y[channel] + index * TRACK
+            pen.box("m3", left, ty - TRACK_WIDTH / 2, right, ty + TRACK_WIDTH / 2)
+            pen.square("via3", spines[net][0], ty, 0.19)
 
         # SPINES AND PORTS
         self.spines = {}
         for net, (sx, low, high) in spines.items():
             ys = [level(net, channel) for channel in channels_of[net]]
+            ys += [track_y[channel] + index * TRACK for supply, channel, index, _, _ in shields if supply == net]
             bottom, top = min(ys) - 0.15, self.top if high == last else max(max(ys) + 0.15, min(ys) + 0.45)
             pen.box("m4", sx - SPINE_WIDTH / 2, bottom, sx + SPINE_WIDTH / 2, top)
             self.spines[net] = (sx, bottom, top)
@@ -382,6 +406,12 @@ BOOSTED = {"xmd_gf": 1, "xmd_gs": 1, "xmd_gt": 1, "xmd_gcp": 1, "xmd_gcn": 1, "x
            "xmd_gdpn": 1, "xin_grp": 1, "xin_grn": 1, "xin_gsp": 1, "xin_gsn": 1}
 
 
+# The CMFB's sense node and the sense capacitors' bottom plates run between two vss tracks. In phi2 any charge
+# coupled into them ends on the 37.5 fF sense capacitors and moves the output common mode, while a coupling to
+# vss only adds fixed load.
+SHIELDED = {"vcmfb": "vss", "xcm_botp": "vss", "xcm_botn": "vss"}
+
+
 def flatten(circuits, name):
     """The core's devices one level down, with the nets of each block renamed into the core."""
     devices = {}
@@ -421,7 +451,7 @@ def with_taps(layout, items, kind, net, every=12.0, gap=GAP):
 
 def core(layout, circuits, boot):
     devices = flatten(circuits, "core")
-    block = Block(layout, "core", circuits["core"]["ports"], quiet=dict(QUIET, **BOOSTED))
+    block = Block(layout, "core", circuits["core"]["ports"], quiet=dict(QUIET, **BOOSTED), shielded=SHIELDED)
     boot_of = block_item(boot)
     taken = set()
 

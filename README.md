@@ -51,7 +51,7 @@ stage_on_drawn_core). The model, the logic's own bench and its flow are not buil
 | pm_cm | 45° | 69.9° | ss_cold | met |
 | search: search result against the sweep | 1 code | 0 | every corner | met |
 | logic_reset: unknown outputs after reset | 0 | 0 | no corner | met |
-| pm_diff_core (core configuration, extracted core) | 60° | 79.1° | ss_cold | met |
+| pm_diff_core (core configuration, extracted core) | 60° | 79.0° | ss_cold | met |
 | bootstrap_ron (project, core configuration, extracted bootstrap) | 1 kΩ | 450 Ω (576 Ω at ss_cold in the CI run, before the bootstrap cell kept its gate node clear) | ss_hot | met |
 | booster_pm (project): gain-boost loop margin | 60° | 61.1° (ff_cold); no figure at ss_cold in the last clean-clone run, where one loop's deck found no operating point at trtol 7 | ff_cold | pending |
 | ota_offset_ss_hot (project): tested periods failing with 9 mV at the OTA input | 0 | 0 | ss_hot | met |
@@ -72,7 +72,8 @@ the whole stage").
 
 The pm_diff_core and bootstrap_ron figures are from `signoff run signoff/core.toml` on the layout of this
 commit, whose bootstrap cell keeps its gate node clear (design note "Layout: the drawn core's wiring took the
-boost from the flip and short gates"). The planted faults cmfb_sense_cap_decade (pm_cm falls to
+boost from the flip and short gates") and whose CMFB sense node and bottom plates run between vss tracks
+(design note "CMFB: the drawn wiring moved the output common mode"). The planted faults cmfb_sense_cap_decade (pm_cm falls to
 34.4° at ss_hot) and spine_via_layer (LVS fails) were caught in the last CI run.
 
 | Stage figure | tt | ss 1.08 V 85 C | ss 1.08 V 0 C | ff 1.32 V 0 C |

@@ -226,21 +226,24 @@ the next. From the bottom the rows are:
 The summing nodes appear only in the channel above the capacitors and at the input pair's gates. The summing,
 sampling and Cf-plate nets and the four input lines are quiet nets: no other track runs beside one (no other
 within two tracks of a summing node), and other spines keep 3 um from its spine. The twelve boosted switch gates are
-kept clear in the same way, one track on each side, because every femtofarad on such a gate takes from its boost. A device added to a block's SPICE is drawn at the end of its kind's row, so
+kept clear in the same way, one track on each side, because every femtofarad on such a gate takes from its boost.
+The CMFB's sense node vcmfb and the sense capacitors' bottom plates run between two vss tracks, since any charge
+coupled into them in phi2 moves the output common mode. A device added to a block's SPICE is drawn at the end of its kind's row, so
 a change of the OTA's sizes or an added capacitor needs no edit of the script.
 
 | Figure | Value |
 |---|---|
-| Core, bounding box | 153.6 um x 157.5 um, 24 192 um² |
+| Core, bounding box | 153.6 um x 161.1 um, 24 745 um² |
 | Bootstrap cell, bounding box | 11.8 um x 48.8 um, 576 um² |
 | DRC errors, kit's KLayout deck | 0 (core and bootstrap) |
 | LVS, Magic extraction and netgen | match (core and bootstrap) |
-| Extracted wiring capacitance of the core | 2.16 pF |
-| sum_p / sum_n wiring capacitance | 25.8 / 26.2 fF, none of it to an input line and at most 0.01 fF to an output |
+| Extracted wiring capacitance of the core | 2.22 pF |
+| sum_p / sum_n wiring capacitance | 25.7 / 26.2 fF, none of it to an input line and at most 0.01 fF to an output |
 | Summing node to samp and to the Cf plate, P side / N side | 3.11 and 2.37 fF / 2.61 and 2.31 fF |
-| Input line to samp_p and samp_n, residue pair | inp_res 1.58 and 1.33 fF, inn_res 0.95 and 1.52 fF |
-| Input line to samp_p and samp_n, sensor pair | inp_sen 1.36 and 1.55 fF, inn_sen 0.66 and 3.10 fF |
+| Input line to samp_p and samp_n, residue pair | inp_res 1.02 and 2.10 fF, inn_res 0.95 and 2.01 fF |
+| Input line to samp_p and samp_n, sensor pair | inp_sen 1.39 and 2.34 fF, inn_sen 0.66 and 3.28 fF |
 | Flip / output short gate wiring capacitance | 24.4 / 23.8 fF, 4.2 fF of it between the two |
+| vcmfb / botp / botn wiring capacitance | 97.9 / 16.6 / 27.2 fF, 12.8 fF of it to nets other than the supplies, vbpl, the outputs and one another |
 | Bootstrap's top / gate / bottom wiring capacitance | 9.6 / 8.1 / 22.9 fF (1.9 fF of it between gate and bottom) |
 
 The summing node's coupling to samp adds to Cs and that to the Cf plate adds to Cf, so the wiring makes Cs/Cf
@@ -252,16 +255,17 @@ lists the bootstrap alone. A net's figure adds the capacitors of the extracted n
 coupling holds wiring only, since the switches' own capacitances are in their models.
 
 The differential phase margin of the extracted core in phi2 (core_stability, worst of tail codes 0 and 15
-in both modes) is at least 79.1°. The core's schematic, which has had no estimated wire loads since the core
+in both modes) is at least 79.0°. The core's schematic, which has had no estimated wire loads since the core
 was drawn, is not run by this bench.
 
 | pm_diff_core | tt | ss 1.08 V 85 C | ss 1.08 V 0 C | ff 1.32 V 0 C |
 |---|---|---|---|---|
-| Extracted core | 80.6° | 80.7° | 79.1° | 79.7° |
+| Extracted core | 80.2° | 80.5° | 79.0° | 79.3° |
 
 These figures are from `signoff run signoff/core.toml` on 22 December 2026, with the bootstrap's gate node kept
 clear inside its cell (design note "Layout: the drawn core's wiring took the boost from the flip and short
-gates"), which also gave bootstrap_ron 450 ohm worst at ss 1.08 V 85 C. The plot in doc/core_layout.png is made from
+gates") and the CMFB's sense node and bottom plates between vss tracks (design note "CMFB: the drawn wiring
+moved the output common mode"), which also gave bootstrap_ron 450 ohm worst at ss 1.08 V 85 C. The plot in doc/core_layout.png is made from
 the GDS by `make layout-png`.
 
 ## Circuit
