@@ -90,13 +90,16 @@ The same deck on the shielded netlist, edited as named, shows what is left to th
 |---|---|---|---|
 | As extracted | 8.0 mV | 24.8 mV | 21.4 mV |
 | Without the 12.8 fF to other nets | 2.2 mV | 15.0 mV | 16.5 mV |
+| Without only vcmfb to load_p and load_n (5.2 fF) | 8.1 mV | 24.1 mV | 21.3 mV |
+| Without only vcmfb to samp_n (1.0 fF) | 9.2 mV | 22.9 mV | 23.7 mV |
 | Without any wiring capacitor on vcmfb, botp and botn | 3.6 mV | 19.9 mV | 16.0 mV |
 | Sense capacitors 5.5 um x 5.5 um | 3.4 mV | 23.5 mV | 19.6 mV |
 | Sense capacitors 6 um x 6 um | 0.7 mV | 22.5 mV | 18.0 mV |
 | 19 fF added between vcmfb and vbpl | 8.6 mV | 22.5 mV | 21.2 mV |
 | 40 fF added between vcmfb and vbpl | 9.3 mV | 20.6 mV | 21.0 mV |
 
-Even with no wiring on the CMFB's nets, code 7 stays at 15 mV to 20 mV, against 12.5 mV in the schematic, so
+No single coupling left accounts for the 10 mV that the 12.8 fF cost at code 7. Even with no wiring on the
+CMFB's nets, code 7 stays at 15 mV to 20 mV, against 12.5 mV in the schematic, so
 the rest of the code-step tail comes from elsewhere in the drawn core. Neither larger sense capacitors nor a
 coupling to vbpl, which the note on the boosted gates found to help code 7 at ss_cold, changes it by more
 than 4 mV at tt. We kept the sense capacitors at 5 um x 5 um.
