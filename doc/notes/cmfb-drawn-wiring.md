@@ -78,8 +78,12 @@ held by the next stage in the tested periods.
 | Schematic | ss_cold | 11.9 mV | 0.402 V to 0.403 V | 12.9 mV | 0.403 V | 13.5 mV | 0.401 V | ±0.394 V |
 | Extracted, 655713f | ss_cold | 98.7 mV | 0.364 V to 0.410 V | 334.8 mV | 0.183 V to 0.420 V | 73.2 mV | 0.378 V to 0.387 V | +0.371 V, -0.378 V |
 | Extracted, shielded | ss_cold | 40.4 mV | 0.388 V to 0.406 V | 289.4 mV | 0.362 V to 0.463 V | 34.0 mV | 0.384 V to 0.393 V | +0.355 V, -0.358 V |
+| Schematic | ff_cold | 14.8 mV | 0.401 V | 14.8 mV | 0.403 V to 0.404 V | 20.8 mV | 0.400 V | ±0.392 V |
+| Extracted, 655713f | ff_cold | 63.3 mV | 0.398 V to 0.399 V | 50.8 mV | 0.402 V to 0.403 V | 54.0 mV | 0.397 V to 0.398 V | +0.388 V, -0.389 V |
+| Extracted, shielded | ff_cold | 18.8 mV | 0.398 V to 0.399 V | 27.0 mV | 0.402 V to 0.403 V | 24.9 mV | 0.397 V to 0.398 V | +0.388 V, -0.389 V |
 
-At tt the shielded core meets 25 mV at all three codes, with 0.2 mV to spare at code 7. The idle common
+At tt the shielded core meets 25 mV at all three codes, with 0.2 mV to spare at code 7. At ff_cold it misses
+at code 7 by 2.0 mV, where the core of 655713f missed at every code by 26 mV to 38 mV. The idle common
 mode falls from 0.639 V to 0.614 V, and the alternation at code 15 from 17.8 mV to 2.2 mV. The error left
 at code 7 is the tail of the code step, which falls by about 6 mV a period through the tested periods
 (0.625 V, 0.615 V, 0.613 V, 0.606 V).
@@ -104,6 +108,20 @@ the rest of the code-step tail comes from elsewhere in the drawn core. Neither l
 coupling to vbpl, which the note on the boosted gates found to help code 7 at ss_cold, changes it by more
 than 4 mV at tt. We kept the sense capacitors at 5 um x 5 um.
 
+At ff_cold the couplings left matter more. The same edits there give the following.
+
+| Shielded core at ff_cold, edited | Code 15 | Code 7 | Code 11 |
+|---|---|---|---|
+| As extracted | 18.8 mV | 27.0 mV | 24.9 mV |
+| Without the 12.8 fF to other nets | 9.0 mV | 16.9 mV | 16.2 mV |
+| Without any wiring capacitor on vcmfb, botp and botn | 7.0 mV | 18.5 mV | 16.6 mV |
+| Sense capacitors 6 um x 6 um | 16.0 mV | 24.3 mV | 22.7 mV |
+
+The 12.8 fF are spread over 65 couplings, most of them near 0.1 fF where other wires cross the CMFB's pins
+and spine. Shielding those crossings as well, or sense capacitors of 6 um x 6 um, would bring ff_cold within
+25 mV. Neither was done, and the larger capacitors would need pm_cm, the planted fault on them and the
+schematic deck checked again.
+
 At ss_cold the drawn core still fails, and not through the CMFB. The held residues are wrong at every code
 (0.36 V to 0.46 V at code 7), and the same deck without any wiring capacitor on vcmfb, botp and botn gives
 26.0 mV, 304 mV and 57.4 mV with code 7 holds of 0.218 V to 0.403 V. This is the boosted gates' failure that
@@ -124,8 +142,9 @@ Via2, and the fault check in the run above caught it.
 
 ## Still open
 
-- The code 7 error on the shielded core at tt is 24.8 mV against 25 mV. Most of it remains without any
-  wiring on the CMFB's nets, so its cause is elsewhere in the drawn core.
+- The code 7 error on the shielded core is 24.8 mV at tt and 27.0 mV at ff_cold, against 25 mV. At tt most
+  of it remains without any wiring on the CMFB's nets. At ff_cold the 12.8 fF of couplings left cost about
+  10 mV (section Results).
 - The drawn core fails at ss_cold through its boosted gates, with or without the CMFB's wiring.
 - The whole stage bench was not run on the shielded core.
 
@@ -141,5 +160,5 @@ ngspice -b deck.sp
 python3 -m measure.cycle_post deck.sp
 ```
 
-The ss_cold rows use `--corner ss_cold`. The idle common mode is the mid-phi2 value of period 19, and the
+The ss_cold and ff_cold rows use `--corner ss_cold` and `--corner ff_cold`. The idle common mode is the mid-phi2 value of period 19, and the
 wiring figures are sums over the extracted netlist's coupling capacitors.
