@@ -91,3 +91,21 @@ agree. In the clean-clone run of .ci/run that followed (stopped once these runs 
 The monitor mode's residue moves by up to 0.8 mV with the looser tolerance, which is as large as the margin
 that the row has, so the decks with the logic are back at trtol 1 and xtrtol is not set. A middle value was
 not tried.
+
+## A middle value, and where the sensitivity lies
+
+xtrtol 3 in the stage bench (`signoff sim signoff/lazmdac.toml stage --corner C --samples 0`, schematic,
+commit cc7efb4 with `set xtrtol=3` added to the spice init lines) took 14.3 min at tt and at ff 1.32 V 0 C,
+against 22.4 min at trtol 1. At tt the residue errors were 0.180 / 0.091 % FS (trtol 1: 0.176 / 0.090). At
+ff 1.32 V 0 C they were 0.078 / 0.348 % FS (trtol 1: 0.087 / 0.305). Both common-mode figures moved by under
+0.2 mV.
+
+The analog part alone is settled at these tolerances. The short stage deck, which drives the stage from
+sources with no logic, held the same residues to 0.1 mV at trtol 7, at trtol 1 and at trtol 1 with reltol
+1e-4 (`python3 -m measure.cycle --corner ff_cold --mode 8b --codes 8 --wake 10 --inputs 0.396,-0.396,0.11`,
+schematic, with the option line changed). The shift therefore comes with the logic's edges, which ngspice
+places by the analog steps. The design note "Bootstrap: the top-plate release races the comparator strobe"
+shows a race of about 20 ps that moves the monitor-mode residue by 0.15 % FS, and an edge placed a few
+picoseconds later would act the same way. We keep trtol 1 for the decks with the logic until that race is
+gone.
+
