@@ -213,7 +213,9 @@ and the repairs below come from that reading.
        The mirror's sense node had its pole at the NMOS loop's crossing, so the margins were 35 to 61
        degrees. The mirrors are now half as wide and each NMOS cascode gate carries 200 fF, which gives
        61.1 degrees or more. The short stage deck prints the residue error at mid-phi2 and at the end of
-       phi2 around the boundary and margin codes, where a tail shows as a difference between the two.
+       phi2 around the boundary and margin codes, where a tail shows as a difference between the two. Each
+       loop deck starts from a seed that the bench solves in the same run, the closed cell with the servo
+       nodes held, and a deck whose point comes from ngspice's transient fallback fails the bench.
      - booster_pm at every corner, ``make booster-pm``, ``make settling-codes``
    * - The sense path was single-ended up to its latch, so a +50 mV common-mode move during the step moved
        its threshold by 50 mV at tt, and at ss every step passed.
@@ -229,7 +231,9 @@ and the repairs below come from that reading.
        case and two function points in place of the ramp, the feedthrough records are 10 periods of wake
        and 8 samples at each of two codes, and the sweep stops at the search result's margin code. The decks
        with the logic stay at the truncation tolerance of 1 that ngspice gives XSPICE decks: the analog
-       default of 7 took 43 % off a stage run but moved the monitor-mode residue by up to 0.8 mV. A raise
+       default of 7 took 43 % off a stage run but moved the monitor-mode residue by up to 0.8 mV, and 3 took
+       36 % off and moved it by 0.34 mV at ff 1.32 V 0 C, through the race of the top-plate release with the
+       comparator strobe. A raise
        of the analog decks' tolerance to 20 stopped two feedthrough runs and was taken back. The whole run
        stays over the 60 minutes aimed at.
      - the bench run times in the README
@@ -237,6 +241,8 @@ and the repairs below come from that reading.
      - Serious
      - layout/core.py draws the core and the bootstrap from the kit's PCells. Both are DRC and LVS clean,
        and the core alone holds 76.3 degrees or more on its extracted netlist (pm_diff_core). The stage on
-       the extracted core misses residue_40m and the phi2 common mode at tt, so the stage rows still run
-       on the schematic and the item stays open.
+       the extracted core misses the phi2 common mode at tt and ff 1.32 V 0 C and fails at ss 1.08 V 0 C,
+       and each stage run takes 1.5 times as long, so the stage rows still run on the schematic and the item
+       stays open. vcmfb and the CMFB's plates now run between vss tracks, which brings the short deck's
+       tested common mode within 25 mV at tt.
      - signoff/core.toml (drc, lvs, pex, pm_diff_core, bootstrap_ron), the planted fault spine_via_layer

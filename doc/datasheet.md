@@ -87,6 +87,14 @@ power, with ibias sourced by the bench. Over the 10 mismatch samples at tt the r
 0.237 % FS at 40 MS/s, and at 2.5 MS/s 0.087 % FS to 0.272 % FS in nine samples and 0.554 % FS in sample 9,
 which misses the specification's 0.4 % FS and stays open.
 
+The residue rows read the residue that the benches' next-stage model holds. Read at the stage's own outputs
+just before that model opens, the same runs give 0.222 / 0.441 % FS at tt and 0.459 / 0.747 % FS at
+ff 1.32 V 0 C (40 MS/s / 2.5 MS/s), over the specification's 0.4 % FS. The comparators strobe before the
+top-plate switches have opened, so part of their kickback stays in the sampled charge, and the model, a
+top-plate sampler, adds an error of its own of about 0.8 % of the residue that cancels most of it at tt.
+This is the open item top_plate_strobe_race (design note "Bootstrap: the top-plate release races the
+comparator strobe").
+
 In the same run the booster bench's deck for the pgate_p loop at ss 1.08 V 0 C found no operating point
 at trtol 7. The bench now solves a seed for each loop deck in the same run (design note "Booster bench:
 operating point of the loop decks"), and single runs at the four corners (commit 332f5a2, schematic) give

@@ -127,6 +127,30 @@ bootstrap had it. The 390 fF bootstrap on every switch had lowered the 10-bit er
 FS, and the split gives that back. We did not run the instance swaps in the 10-bit mode, so which instance
 lowered it is not known.
 
+## The stage's own output against the held residue
+
+The stage bench judges the residue that the next stage's model holds. We read the stage's own output,
+outp - outn, from the saved waveforms of the clean-clone CI run of commit 3b69b48 (schematic), 0.1 ns
+before the next stage starts to open, where it has been flat for 2 ns, and put it through the same
+error figure. The spice files have not changed since that run.
+
+| Run | Held, 40 MS/s | Own output, 40 MS/s | Held, 2.5 MS/s | Own output, 2.5 MS/s |
+|---|---|---|---|---|
+| tt | 0.176 % FS | 0.222 % FS | 0.090 % FS | 0.441 % FS |
+| ss 1.08 V 85 C | 0.273 % FS | 0.083 % FS | 0.204 % FS | 0.157 % FS |
+| ss 1.08 V 0 C | 0.244 % FS | 0.073 % FS | 0.272 % FS | 0.090 % FS |
+| ff 1.32 V 0 C | 0.087 % FS | 0.459 % FS | 0.305 % FS | 0.747 % FS |
+| tt, mismatch sample 5 | 0.180 % FS | 0.209 % FS | 0.092 % FS | 0.455 % FS |
+| tt, mismatch sample 9 | 0.225 % FS | 0.206 % FS | 0.554 % FS | 0.391 % FS |
+
+At tt in the monitor mode the own output of the +0.396 V input is 0.3885 V and that of +0.11 V is
+0.2189 V, where 0.392 V and 0.220 V are due, and the next stage's model holds 0.3917 V and 0.2207 V. The
+model is a top-plate sampler whose switch gates sit at vdd + 0.6 V, so the charge that its switches leave
+on its capacitors follows the residue. The two errors, the kick kept by the late top-plate release and
+the model's own, cancel at tt and not at the other corners. The lasting mend needs both: a strobe that
+waits for the top-plate switches to open, and a next-stage model that samples on its bottom plates as the
+real next stage does, so that what it holds is the stage's output.
+
 ## Still open
 
 - The stage keeps the 152 fF bootstrap on every switch. The split was run at tt and ss 1.08 V 0 C in the
