@@ -32,6 +32,10 @@ figures are the same, to every digit shown, as those of the clean-clone run of c
 schematic. The drawn core is judged on its own extraction by signoff/core.toml (pm_diff_core and
 bootstrap_ron), while the stage's configuration still simulates the core's schematic (open item
 stage_on_drawn_core). The model, the logic's own bench and its flow are not built.
+The residue rows read what the benches' next-stage model holds. At the stage's own outputs the same runs
+give up to 0.459 % FS at 40 MS/s and 0.747 % FS at 2.5 MS/s (ff_cold), because a race of the top-plate
+release with the comparator strobe and the model's own sampling error cancel only at tt (open item
+top_plate_strobe_race).
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
