@@ -151,6 +151,14 @@ the model's own, cancel at tt and not at the other corners. The lasting mend nee
 waits for the top-plate switches to open, and a next-stage model that samples on its bottom plates as the
 real next stage does, so that what it holds is the stage's output.
 
+A what-if in the short deck at tt in the monitor mode (code 9, inputs +0.396 V, -0.396 V and +0.11 V,
+schematic) put a bottom-plate sampler in place of the model: the same capacitors and switches, with the top
+plates joined to vcm by switches that open 0.2 ns before the bottom-plate switches, and the held residue read
+across the capacitors. It held +0.3876 V and +0.2183 V, where the stage's own outputs were +0.3886 V and
++0.2189 V, against +0.3921 V and +0.2208 V held by the present model in the same deck. The stage's own
+error then shows in full, about 0.45 % FS at tt, and it is the kept kick that the strobe's wait would
+remove. The what-if is not in the benches.
+
 ## Still open
 
 - The stage keeps the 152 fF bootstrap on every switch. The split was run at tt and ss 1.08 V 0 C in the
