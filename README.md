@@ -26,9 +26,11 @@ doc/design_review.rst, and doc/notes/ keeps a note on each design failure met so
 
 ## Results
 
-From the run of .ci/run on a clean clone of commit 3b69b48 on 22 December 2026 with an empty HOME (`make
-test`, which runs `signoff run signoff/core.toml` and then `signoff run signoff/lazmdac.toml`). Its stage
-figures are the same, to every digit shown, as those of the clean-clone run of commit 64a9ecd before it. Every stage figure is from the
+From the run of .ci/run on a clean clone of commit d7c74ea on 22 December 2026 with an empty HOME (`make
+test`, which runs `signoff run signoff/core.toml` and then `signoff run signoff/lazmdac.toml`), which ended
+SIGNOFF PASS for the core and SIGNOFF OPEN for the stage, every failure on the list of open items. Its stage
+figures are the same, to every digit shown, as those of the clean-clone runs of commits 3b69b48 and 64a9ecd
+before it, whose spice files it shares. Every stage figure is from the
 schematic. The drawn core is judged on its own extraction by signoff/core.toml (pm_diff_core and
 bootstrap_ron), while the stage's configuration still simulates the core's schematic (open item
 stage_on_drawn_core). The model, the logic's own bench and its flow are not built.
@@ -57,7 +59,7 @@ top_plate_strobe_race).
 | logic_reset: unknown outputs after reset | 0 | 0 | no corner | met |
 | pm_diff_core (core configuration, extracted core) | 60° | 79.0° | ss_cold | met |
 | bootstrap_ron (project, core configuration, extracted bootstrap) | 1 kΩ | 450 Ω (576 Ω at ss_cold in the CI run, before the bootstrap cell kept its gate node clear) | ss_hot | met |
-| booster_pm (project): gain-boost loop margin | 60° | 61.1° (single runs of the booster bench at each corner, commit 332f5a2) | ff_cold | met |
+| booster_pm (project): gain-boost loop margin | 60° | 61.1° | ff_cold | met |
 | ota_offset_ss_hot (project): tested periods failing with 9 mV at the OTA input | 0 | 0 | ss_hot | met |
 | phi2_cm_40m (project): tested common-mode error, 10-bit mode | 25 mV | 22.1 mV | ss_hot | met |
 | phi2_cm_2m5 (project): tested common-mode error, monitor mode | 25 mV | 29.1 mV | ff_cold | pending |
@@ -70,8 +72,8 @@ and feedthrough_8b at ss_cold). The transient's truncation tolerance has since g
 note "Feedthrough benches: the transient stopped at the ss corners"), and every feedthrough run of the last
 run ended. With trtol 7 the booster bench's deck for one loop at ss_cold found no operating point in that
 run. Each loop deck now starts from a seed that the bench solves in the same run, the closed cell with its
-servo nodes held (design note "Booster bench: operating point of the loop decks"), and single runs of the
-bench at the four corners give 61.1° worst. The stage, search and bias_open benches hold the logic in d_cosim, for which ngspice
+servo nodes held (design note "Booster bench: operating point of the loop decks"), and the run of d7c74ea
+gives 62.8°, 63.3°, 63.3° and 61.1° at tt, ss_hot, ss_cold and ff_cold. The stage, search and bias_open benches hold the logic in d_cosim, for which ngspice
 had cut the truncation tolerance to 1 whatever the option said. At 7 (xtrtol) a stage run took 43 % less time, but
 the monitor-mode residue moved by up to 0.8 mV, so they stay at 1 (design note "Stage bench: run time of
 the whole stage").
@@ -91,24 +93,24 @@ boost from the flip and short gates") and whose CMFB sense node and bottom plate
 
 ## Run times
 
-The whole of .ci/run took 77 minutes 48 seconds on the clean clone of commit 3b69b48 on eight cores (508
-CPU minutes), against the 120 minutes that CI allows and the 60 that the project aims at. The clean-clone
+The whole of .ci/run took 78 minutes 48 seconds on the clean clone of commit d7c74ea on eight cores (504
+CPU minutes), with one short stage deck beside it for about ten minutes, and 77 minutes 48 seconds on 3b69b48 (508 CPU minutes), against the 120 minutes that CI allows and the 60 that the project aims at. The clean-clone
 run of 64a9ecd took 86 minutes 19 seconds with other simulations on the machine, and the project's CI took
 3759 s on the same commits. `make signoff` prints the table below after the verdict, read from the run
-folders' file times. From the run of 3b69b48:
+folders' file times. From the run of d7c74ea:
 
 | Bench | Runs | Longest run | Its corner or sample | All runs |
 |---|---|---|---|---|
-| stage | 14 | 1354 s | tt_sample_5 | 18500 s |
-| search | 4 | 1580 s | ss_cold | 6003 s |
-| bias_open | 4 | 528 s | ss_cold | 2037 s |
-| feedthrough_8b | 4 | 471 s | ss_cold | 1845 s |
-| feedthrough_10b | 4 | 376 s | ff_cold | 1389 s |
-| offset | 1 | 258 s | ss_hot | 258 s |
-| booster | 4 | 75 s | ss_cold | 172 s |
-| stability | 4 | 18 s | ss_cold | 62 s |
-| core_stability (core configuration) | 4 | 59 s | ss_cold | 194 s |
-| switch_ron (core configuration) | 4 | 6 s | ss_hot | 21 s |
+| stage | 14 | 1409 s | tt_sample_7 | 18308 s |
+| search | 4 | 1667 s | ss_cold | 6199 s |
+| bias_open | 4 | 541 s | ss_cold | 2025 s |
+| feedthrough_8b | 4 | 464 s | ff_cold | 1813 s |
+| feedthrough_10b | 4 | 387 s | tt | 1473 s |
+| offset | 1 | 247 s | ss_hot | 247 s |
+| booster | 4 | 35 s | ss_cold | 137 s |
+| stability | 4 | 17 s | ss_cold | 57 s |
+| core_stability (core configuration) | 4 | 52 s | ss_cold | 172 s |
+| switch_ron (core configuration) | 4 | 4 s | ss_hot | 16 s |
 
 The stage's 14 runs (4 corners and 10 mismatch samples) take most of it, because a converting stage costs
 about 40 ms an accepted time point (design note "Stage bench: run time of the whole stage"), and the decks
