@@ -70,8 +70,8 @@ top_plate_strobe_race).
 In the run of 64a9ecd two feedthrough runs stopped with "timestep too small" (feedthrough_10b at ss_hot
 and feedthrough_8b at ss_cold). The transient's truncation tolerance has since gone back from 20 to 7 (design
 note "Feedthrough benches: the transient stopped at the ss corners"), and every feedthrough run of the last
-run ended. With trtol 7 the booster bench's deck for one loop at ss_cold found no operating point in that
-run. Each loop deck now starts from a seed that the bench solves in the same run, the closed cell with its
+run ended. With trtol 7 the booster bench's deck for one loop at ss_cold found no operating point in the
+run of 3b69b48. Each loop deck now starts from a seed that the bench solves in the same run, the closed cell with its
 servo nodes held (design note "Booster bench: operating point of the loop decks"), and the run of d7c74ea
 gives 62.8°, 63.3°, 63.3° and 61.1° at tt, ss_hot, ss_cold and ff_cold. The stage, search and bias_open benches hold the logic in d_cosim, for which ngspice
 had cut the truncation tolerance to 1 whatever the option said. At 7 (xtrtol) a stage run took 43 % less time, but
