@@ -30,31 +30,45 @@ From the run of .ci/run on a clean clone of commit d7c74ea on 22 December 2026 w
 test`, which runs `signoff run signoff/core.toml` and then `signoff run signoff/lazmdac.toml`), which ended
 SIGNOFF PASS for the core and SIGNOFF OPEN for the stage, every failure on the list of open items. Its stage
 figures are the same, to every digit shown, as those of the clean-clone runs of commits 3b69b48 and 64a9ecd
-before it, whose spice files it shares. Every stage figure is from the
-schematic. The drawn core is judged on its own extraction by signoff/core.toml (pm_diff_core and
-bootstrap_ron), while the stage's configuration still simulates the core's schematic (open item
-stage_on_drawn_core). The model, the logic's own bench and its flow are not built.
-The residue rows read what the benches' next-stage model holds. At the stage's own outputs the same runs
-give up to 0.459 % FS at 40 MS/s and 0.747 % FS at 2.5 MS/s (ff_cold), because a race of the top-plate
-release with the comparator strobe and the model's own sampling error cancel only at tt (open item
-top_plate_strobe_race).
+before it, whose spice files it shares. Every stage figure is from the schematic unless it is named as from the
+extracted core. The drawn core is judged on
+its own extraction by signoff/core.toml (pm_diff_core and bootstrap_ron), while the stage's configuration
+still simulates the core's schematic (open item stage_on_drawn_core). The model, the logic's own bench and its
+flow are not built.
+
+The stage benches judge the residue that their next-stage model holds. That model is a top-plate sampler, and
+its own switch charge adds about 0.8 % of the residue. The residue rows below give the stage's own
+differential output at the instant the next stage samples it, read from the saved waveforms of the clean-clone
+run of 3b69b48 (design note "Bootstrap: the top-plate release races the comparator strobe", section "The
+stage's own output against the held residue"). There residue_40m fails at ff 1.32 V 0 C and residue_2m5 at tt
+and ff 1.32 V 0 C, because the comparator strobe races the top-plate release and part of the comparator
+kickback stays in the sampled charge (open item top_plate_strobe_race). The model's error cancels that kick at
+tt only, so `signoff` reads the held residue within 0.4 % FS at every corner and passes both rows.
+
+The specification sets residue_40m, feedthrough_10b, feedthrough_8b, pm_diff and pm_cm on the extracted core,
+and function on the whole stage at every corner. The whole stage bench was run once on the extracted core of
+the layout of 655713f, before the CMFB's tracks were shielded, and in the 10-bit mode at ss 1.08 V 0 C it gave
+a residue error of 16.2 % FS and 5 function errors. On the present layout the short stage deck at that corner
+still holds +0.355 V and -0.358 V for inputs of ±0.396 V, where ±0.392 V is due (design notes "Layout: the
+drawn core's wiring took the boost from the flip and short gates" and "CMFB: the drawn wiring moved the output
+common mode").
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | function_tt: stage bench failures at tt | 0 | 0 | tt | met |
-| function: stage bench failures at every corner | 0 | 0 | every corner | met |
+| function: stage bench failures at every corner | 0 | 0 on the schematic, 5 on the extracted core of 655713f | ss_cold, 10-bit mode, extracted core | fails on the extracted core (stage_on_drawn_core) |
 | calibration_time: sample clocks to done | 64 | 56.63 | every corner | met |
-| residue_40m | 0.4 % FS | 0.273 % FS | ss_hot | met |
-| residue_40m_mismatch (10 samples at tt) | 0.4 % FS | 0.237 % FS | tt | met |
-| residue_2m5 | 0.4 % FS | 0.305 % FS | ff_cold | met |
-| residue_2m5_mismatch (10 samples at tt) | 0.4 % FS | 0.554 % FS (0.087 % FS to 0.272 % FS in the other samples) | sample 9 | pending |
+| residue_40m | 0.4 % FS | 0.459 % FS at the stage's outputs, schematic (0.273 % FS held by the next-stage model); 16.2 % FS on the extracted core of 655713f at ss_cold | ff_cold (schematic), ss_cold (extracted core) | fails (top_plate_strobe_race, stage_on_drawn_core) |
+| residue_40m_mismatch (10 samples at tt) | 0.4 % FS | 0.237 % FS held by the next-stage model; at the stage's outputs 0.209 % FS and 0.206 % FS in samples 5 and 9, the other samples not read | tt | met on the held residue |
+| residue_2m5 | 0.4 % FS | 0.747 % FS at the stage's outputs, schematic (0.305 % FS held by the next-stage model) | ff_cold | fails (top_plate_strobe_race) |
+| residue_2m5_mismatch (10 samples at tt) | 0.4 % FS | 0.554 % FS held by the next-stage model (0.087 % FS to 0.272 % FS in the other samples); at the stage's outputs 0.455 % FS in sample 5 and 0.391 % FS in sample 9, the other samples not read | samples 9 and 5 | pending |
 | power_40m at tt | 0.6 mW | 0.270 mW | tt | met |
 | power_2m5 at tt (stretch) | 60 µW | 15.5 µW | tt | met |
 | bias_open: rises of done with ibias open | 0 | 0 | every corner | met |
-| feedthrough_10b (and its -60 dBFS stretch row) | -48 dBFS | -133.6 dBFS | ss_hot | met |
-| feedthrough_8b (and its -60 dBFS stretch row) | -48 dBFS | -121.8 dBFS | ss_hot | met |
-| pm_diff | 60° | 79.2° | ss_cold | met |
-| pm_cm | 45° | 69.9° | ss_cold | met |
+| feedthrough_10b (and its -60 dBFS stretch row) | -48 dBFS | -133.6 dBFS, schematic | ss_hot | met on the schematic, not run on the extracted core |
+| feedthrough_8b (and its -60 dBFS stretch row) | -48 dBFS | -121.8 dBFS, schematic | ss_hot | met on the schematic, not run on the extracted core |
+| pm_diff | 60° | 79.2° on the schematic, 79.0° on the extracted core (pm_diff_core) | ss_cold | met |
+| pm_cm | 45° | 69.9°, schematic | ss_cold | met on the schematic, not run on the extracted core |
 | search: search result against the sweep | 1 code | 0 | every corner | met |
 | logic_reset: unknown outputs after reset | 0 | 0 | no corner | met |
 | pm_diff_core (core configuration, extracted core) | 60° | 79.0° | ss_cold | met |
@@ -87,7 +101,8 @@ boost from the flip and short gates") and whose CMFB sense node and bottom plate
 | Stage figure | tt | ss 1.08 V 85 C | ss 1.08 V 0 C | ff 1.32 V 0 C |
 |---|---|---|---|---|
 | Calibrated code, 10-bit / monitor | 10 / 9 | 11 / 9 | 11 / 9 | 9 / 8 |
-| Residue error, 40 MS/s / 2.5 MS/s | 0.176 / 0.090 % FS | 0.273 / 0.204 % FS | 0.244 / 0.272 % FS | 0.087 / 0.305 % FS |
+| Residue error at the stage's outputs, 40 MS/s / 2.5 MS/s | 0.222 / 0.441 % FS | 0.083 / 0.157 % FS | 0.073 / 0.090 % FS | 0.459 / 0.747 % FS |
+| Residue error held by the next-stage model, 40 MS/s / 2.5 MS/s | 0.176 / 0.090 % FS | 0.273 / 0.204 % FS | 0.244 / 0.272 % FS | 0.087 / 0.305 % FS |
 | Tested phi2 common-mode error, 10-bit / monitor | 16.9 / 22.6 mV | 22.1 / 21.0 mV | 16.7 / 23.5 mV | 20.4 / 29.1 mV |
 | Feedthrough, 10-bit / monitor | -136.5 / -124.2 dBFS | -133.6 / -121.8 dBFS | -135.0 / -123.2 dBFS | -137.2 / -124.6 dBFS |
 

@@ -66,34 +66,49 @@ done stays low and the stage stops until pd or mode changes.
 
 ## Stage results
 
-The stage converts in both modes on the schematic at all four corners: the search finds a code, done rises
-56.6 periods after pd or the mode change, and every decision and residue of the step sequence is within its
-limits. The figures below are from the run of .ci/run on a clean clone of commit 3b69b48 on 22 December
-2026, on the schematic. The stage figures are the same as those of the clean-clone run of commit 64a9ecd. The README's results table gives every row of that run with its worst corner.
+The stage converts in both modes on the schematic at all four corners. The search finds a code, done rises
+56.6 periods after pd or the mode change, and every decision of the step sequence is within its limits. The
+residue misses the specification's 0.4 % FS at ff 1.32 V 0 C in both modes and at tt in the monitor mode. The
+figures below are from the run of .ci/run on a clean clone of commit 3b69b48 on 22 December 2026, on the
+schematic, and are the same as those of the clean-clone run of commit 64a9ecd. The README's results table
+gives every row of that run with its worst corner.
+
+The residue error is taken at the stage's own outputs (outp - outn), read from that run's saved waveforms
+0.1 ns before the next stage starts to open. The benches' next-stage model is a top-plate sampler whose own
+switch charge adds about 0.8 % of the residue, and the rows of the replica give what that model holds.
 
 | Figure | tt | ss 1.08 V 85 C | ss 1.08 V 0 C | ff 1.32 V 0 C | Limit |
 |---|---|---|---|---|---|
 | Calibrated code, 10-bit mode | 10 | 11 | 11 | 9 | |
 | Calibrated code, monitor mode | 9 | 9 | 9 | 8 | |
-| Worst residue error, 40 MS/s | 0.176 % FS | 0.273 % FS | 0.244 % FS | 0.087 % FS | 0.4 % FS |
-| Worst residue error, 2.5 MS/s | 0.090 % FS | 0.204 % FS | 0.272 % FS | 0.305 % FS | 0.4 % FS |
+| Worst residue error, 40 MS/s | 0.222 % FS | 0.083 % FS | 0.073 % FS | 0.459 % FS | 0.4 % FS |
+| Worst residue error, 2.5 MS/s | 0.441 % FS | 0.157 % FS | 0.090 % FS | 0.747 % FS | 0.4 % FS |
+| Worst residue error held by the next-stage replica, 40 MS/s | 0.176 % FS | 0.273 % FS | 0.244 % FS | 0.087 % FS | |
+| Worst residue error held by the next-stage replica, 2.5 MS/s | 0.090 % FS | 0.204 % FS | 0.272 % FS | 0.305 % FS | |
 | Worst phi2 common-mode error of the tested periods, 10-bit mode | 16.9 mV | 22.1 mV | 16.7 mV | 20.4 mV | 25 mV (project) |
 | Worst phi2 common-mode error of the tested periods, monitor mode | 22.6 mV | 21.0 mV | 23.5 mV | 29.1 mV | 25 mV (project) |
 | Feedthrough, 10-bit mode | -136.5 dBFS | -133.6 dBFS | -135.0 dBFS | -137.2 dBFS | -48 dBFS |
 | Feedthrough, monitor mode | -124.2 dBFS | -121.8 dBFS | -123.2 dBFS | -124.6 dBFS | -48 dBFS |
 
 Supply power after calibration at tt is 0.270 mW at 40 MS/s and 15.5 uW at 2.5 MS/s, without the logic's
-power, with ibias sourced by the bench. Over the 10 mismatch samples at tt the residue error is at most
-0.237 % FS at 40 MS/s, and at 2.5 MS/s 0.087 % FS to 0.272 % FS in nine samples and 0.554 % FS in sample 9,
-which misses the specification's 0.4 % FS and stays open.
+power, with ibias sourced by the bench. Over the 10 mismatch samples at tt the replica holds a residue error
+of at most 0.237 % FS at 40 MS/s, and at 2.5 MS/s 0.087 % FS to 0.272 % FS in nine samples and 0.554 % FS in
+sample 9. At the stage's own outputs samples 5 and 9 give 0.209 % FS and 0.206 % FS at 40 MS/s, and
+0.455 % FS and 0.391 % FS at 2.5 MS/s. The other samples were not read at the outputs.
 
-The residue rows read the residue that the benches' next-stage model holds. Read at the stage's own outputs
-just before that model opens, the same runs give 0.222 / 0.441 % FS at tt and 0.459 / 0.747 % FS at
-ff 1.32 V 0 C (40 MS/s / 2.5 MS/s), over the specification's 0.4 % FS. The comparators strobe before the
-top-plate switches have opened, so part of their kickback stays in the sampled charge, and the model, a
-top-plate sampler, adds an error of its own of about 0.8 % of the residue that cancels most of it at tt.
-This is the open item top_plate_strobe_race (design note "Bootstrap: the top-plate release races the
-comparator strobe").
+The residue fails because the comparators strobe before the top-plate switches have opened, so part of their
+kickback stays in the sampled charge. The replica's own error cancels most of that kick at tt and not at the
+other corners, which is why `signoff` passes the residue rows on the held residue. This is the open item
+top_plate_strobe_race (design note "Bootstrap: the top-plate release races the comparator strobe").
+
+The specification sets the 40 MS/s residue, the feedthrough and the phase margins on the extracted core. Of
+these only the differential phase margin runs on it, on the core alone (pm_diff_core, in the layout section). The feedthrough figures and the
+common-mode phase margin are from the schematic, and the stage is not run on the extracted core for them. The
+whole stage bench on the extracted core of the layout of commit 655713f, before the CMFB's tracks were
+shielded, gave a residue error of 16.2 % FS and 5 function errors in the 10-bit mode at ss 1.08 V 0 C. On the
+present layout the short stage deck at that corner holds +0.355 V and -0.358 V for inputs of ±0.396 V, where
+±0.392 V is due. This is the open item stage_on_drawn_core (design notes "Layout: the drawn core's wiring took
+the boost from the flip and short gates" and "CMFB: the drawn wiring moved the output common mode").
 
 In the same run the booster bench's deck for the pgate_p loop at ss 1.08 V 0 C found no operating point
 at trtol 7. The bench now solves a seed for each loop deck in the same run (design note "Booster bench:
@@ -180,18 +195,20 @@ worst-case capacitors. Every figure is from the schematic, run by `python3 -m me
 | OTA A0 at outputs of 0.40 V and 0.80 V, code 15 | 69.6 dB | 65.1 dB | 71.4 dB | 69.1 dB |
 | OTA worst Vds - Vdsat, code 15 | 31.2 mV | -17.0 mV | 31.0 mV | -3.4 mV |
 | Bias, monitor-mode division at code 0 / code 15 | 15.7 / 15.7 | 10.0 / 14.0 | 15.7 / 15.6 | 14.6 / 15.5 |
-| Supply current with pd high | 0.46 nA | 148 nA | 0.81 nA | 15.3 nA |
+| Bias and OTA supply current with pd high | 0.46 nA | 148 nA | 0.81 nA | 15.3 nA |
 | Differential / common-mode phase margin, OTA deck | 78.9° / 70.9° | no figure at code 0, 10-bit mode | 80.3° / 78.4° | 81.8° / 82.7° |
 | Differential phase margin, core deck | no figure (operating point) | 83.4° | 81.6° | 83.3° |
 | Gain-boost loop phase margin | no figure (operating point) | no figure | 62.4° | 63.5° |
 | Sub-DAC wait, failures / largest residue error | 0 / 0.79 % FS | 0 / 1.01 % FS | 0 / 0.83 % FS | 0 / 0.91 % FS |
 | Short stage deck, tested periods passing at code 15 / code 9 | 4 / 3 | 3 / 1 | 4 / 4 | 3 / 4 |
 | Short stage deck, tested phi2 common-mode error | 22.7 mV | 29.0 mV | 15.5 mV | 19.1 mV |
-| Short stage deck, residue error at ±0.396 V (decision ±1) | +1.7 / -1.9 mV | +2.3 / -2.4 mV | +1.8 / -1.9 mV | +0.1 / -0.2 mV |
-| Short stage deck, residue error at ±0.11 V (decision 0) | +0.8 / -0.7 mV | +1.5 / -1.5 mV | +0.6 / -0.8 mV | +0.6 / -0.6 mV |
+| Short stage deck, residue error held by the next-stage replica at ±0.396 V (decision ±1) | +1.7 / -1.9 mV | +2.3 / -2.4 mV | +1.8 / -1.9 mV | +0.1 / -0.2 mV |
+| Short stage deck, residue error held by the next-stage replica at ±0.11 V (decision 0) | +0.8 / -0.7 mV | +1.5 / -1.5 mV | +0.6 / -0.8 mV | +0.6 / -0.6 mV |
 
-The short stage deck runs the 10-bit mode at codes 15 and 9 after a 16-period wake, with the bench's own
-phases, and its residue errors include the stage's static offset. The sub-DAC wait bench's residue error
+The pd-high current comes from the bias bench, which holds only the bias and the OTA. The drivers,
+comparators, sense, switches and bootstraps are not in it. The short stage deck runs the 10-bit mode at codes
+15 and 9 after a 16-period wake, with the bench's own phases, and its residue errors include the stage's
+static offset. The sub-DAC wait bench's residue error
 is taken against the bench comparator's threshold, not the stage's (design note "Comparator: the threshold
 in the stage is not the bench threshold").
 
