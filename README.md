@@ -31,10 +31,9 @@ test`, which runs `signoff run signoff/core.toml` and then `signoff run signoff/
 SIGNOFF PASS for the core and SIGNOFF OPEN for the stage, every failure on the list of open items. Its stage
 figures are the same, to every digit shown, as those of the clean-clone runs of commits 3b69b48 and 64a9ecd
 before it, whose spice files it shares. Every stage figure is from the schematic unless it is named as from the
-extracted core. The drawn core is judged on
-its own extraction by signoff/core.toml (pm_diff_core and bootstrap_ron), while the stage's configuration
-still simulates the core's schematic (open item stage_on_drawn_core). The model, the logic's own bench and its
-flow are not built.
+extracted core. The drawn core is judged on its own extraction by signoff/core.toml (pm_diff_core and
+bootstrap_ron), while the stage's configuration still simulates the core's schematic (open item
+stage_on_drawn_core). The model, the logic's own bench and its flow are not built.
 
 The stage benches judge the residue that their next-stage model holds. That model is a top-plate sampler, and
 its own switch charge adds about 0.8 % of the residue. The residue rows below give the stage's own
@@ -42,16 +41,17 @@ differential output at the instant the next stage samples it, read from the save
 run of 3b69b48 (design note "Bootstrap: the top-plate release races the comparator strobe", section "The
 stage's own output against the held residue"). There residue_40m fails at ff 1.32 V 0 C and residue_2m5 at tt
 and ff 1.32 V 0 C, because the comparator strobe races the top-plate release and part of the comparator
-kickback stays in the sampled charge (open item top_plate_strobe_race). The model's error cancels that kick at
-tt only, so `signoff` reads the held residue within 0.4 % FS at every corner and passes both rows.
+kickback stays in the sampled charge (open item top_plate_strobe_race). The model's error cancels most of that
+kick at tt only. `signoff` judges the held residue, which stays within 0.4 % FS at every corner, and passes
+both rows.
 
 The specification sets residue_40m, feedthrough_10b, feedthrough_8b, pm_diff and pm_cm on the extracted core,
 and function on the whole stage at every corner. The whole stage bench was run once on the extracted core of
 the layout of 655713f, before the CMFB's tracks were shielded, and in the 10-bit mode at ss 1.08 V 0 C it gave
-a residue error of 16.2 % FS and 5 function errors. On the present layout the short stage deck at that corner
-still holds +0.355 V and -0.358 V for inputs of ±0.396 V, where ±0.392 V is due (design notes "Layout: the
-drawn core's wiring took the boost from the flip and short gates" and "CMFB: the drawn wiring moved the output
-common mode").
+a residue error of 16.2 % FS and 5 function errors. On the extracted core of the present layout the short
+stage deck at that corner still holds +0.355 V and -0.358 V for inputs of ±0.396 V, where ±0.392 V is due
+(design notes "Layout: the drawn core's wiring took the boost from the flip and short gates" and "CMFB: the
+drawn wiring moved the output common mode").
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|

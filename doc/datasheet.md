@@ -98,17 +98,19 @@ sample 9. At the stage's own outputs samples 5 and 9 give 0.209 % FS and 0.206 %
 
 The residue fails because the comparators strobe before the top-plate switches have opened, so part of their
 kickback stays in the sampled charge. The replica's own error cancels most of that kick at tt and not at the
-other corners, which is why `signoff` passes the residue rows on the held residue. This is the open item
-top_plate_strobe_race (design note "Bootstrap: the top-plate release races the comparator strobe").
+other corners. `signoff` judges the held residue, which stays within 0.4 % FS at every corner, and passes both
+residue rows. This is the open item top_plate_strobe_race (design note "Bootstrap: the top-plate release races
+the comparator strobe").
 
 The specification sets the 40 MS/s residue, the feedthrough and the phase margins on the extracted core. Of
-these only the differential phase margin runs on it, on the core alone (pm_diff_core, in the layout section). The feedthrough figures and the
-common-mode phase margin are from the schematic, and the stage is not run on the extracted core for them. The
-whole stage bench on the extracted core of the layout of commit 655713f, before the CMFB's tracks were
-shielded, gave a residue error of 16.2 % FS and 5 function errors in the 10-bit mode at ss 1.08 V 0 C. On the
-present layout the short stage deck at that corner holds +0.355 V and -0.358 V for inputs of ±0.396 V, where
-±0.392 V is due. This is the open item stage_on_drawn_core (design notes "Layout: the drawn core's wiring took
-the boost from the flip and short gates" and "CMFB: the drawn wiring moved the output common mode").
+these only the differential phase margin runs on it, on the core alone (pm_diff_core, in the layout section).
+The feedthrough figures and the common-mode phase margin are from the schematic, and the stage is not run on
+the extracted core for them. The whole stage bench on the extracted core of the layout of commit 655713f,
+before the CMFB's tracks were shielded, gave a residue error of 16.2 % FS and 5 function errors in the 10-bit
+mode at ss 1.08 V 0 C. On the extracted core of the present layout the short stage deck at that corner holds
++0.355 V and -0.358 V for inputs of ±0.396 V, where ±0.392 V is due. This is the open item stage_on_drawn_core
+(design notes "Layout: the drawn core's wiring took the boost from the flip and short gates" and "CMFB: the
+drawn wiring moved the output common mode").
 
 In the same run the booster bench's deck for the pgate_p loop at ss 1.08 V 0 C found no operating point
 at trtol 7. The bench now solves a seed for each loop deck in the same run (design note "Booster bench:
